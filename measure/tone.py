@@ -1,0 +1,104 @@
+"""Tone amplitude and gain from transient waveforms."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.spice_data import DataError, print_figure, read_wrdata
+
+TONE_HZ = 35e9
+
+
+def phasor(time, wave, frequency=TONE_HZ, periods=10):
+    """Complex amplitude of `frequency` in the last whole `periods` of a waveform."""
+    period = 1.0 / frequency
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-15:
+        raise DataError(f"waveform shorter than {periods} periods")
+    mask = time >= start
+    if mask.sum() < 8 * periods:
+        raise DataError("too few points a period for the fit")
+    phase = 2 * np.pi * frequency * time[mask]
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, wave[mask], rcond=None)
+    return complex(cosine, -sine)
+
+
+def transducer_gain_db(path, periods=10):
+    """Gain from the source EMF (column 2) to the output pair (column 1).
+
+    The source is 50 ohm and the pair drives 2 x 50 ohm, so the available
+    input power is |Es|^2 / 400 and the output power |Vd|^2 / 200.
+    """
+    time, (output, source) = read_wrdata(path, 2, complex_values=False)
+    out = phasor(time, output, periods=periods)
+    src = phasor(time, source, periods=periods)
+    if abs(src) == 0:
+        raise DataError(f"{path}: no source tone")
+    return 10 * math.log10(2 * abs(out) ** 2 / abs(src) ** 2), out / src
+
+
+def available_dbm(path, periods=10):
+    """Available power of the 50 ohm source in dBm."""
+    time, (_, source) = read_wrdata(path, 2, complex_values=False)
+    return 10 * math.log10(abs(phasor(time, source, periods=periods)) ** 2 / 400 / 1e-3)
+
+
+def receive(folder):
+    gains = {}
+    for sign in ("pos", "neg"):
+        gains[sign], _ = transducer_gain_db(Path(folder) / f"recv_{sign}.txt")
+    return {"gain_db": min(gains.values()), "gain_pos_db": gains["pos"], "gain_neg_db": gains["neg"]}
+
+
+def compression(folder, count):
+    """Input 1 dB compression point from runs at rising source power."""
+    levels = []
+    for index in range(count):
+        path = Path(folder) / f"comp_{index}.txt"
+        gain, _ = transducer_gain_db(path)
+        levels.append((available_dbm(path), gain))
+    levels.sort()
+    power = np.array([level for level, _ in levels])
+    gain = np.array([value for _, value in levels])
+    small_signal = gain[0]
+    drop = small_signal - gain
+    above = np.nonzero(drop >= 1.0)[0]
+    if len(above) == 0:
+        raise DataError(f"gain did not compress by 1 dB up to {power[-1]:.1f} dBm")
+    index = above[0]
+    if index == 0:
+        raise DataError("the lowest level is already compressed")
+    # interpolate the crossing between the last point under 1 dB and the first over
+    fraction = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return {"ip1db_dbm": float(power[index - 1] + fraction * (power[index] - power[index - 1])),
+            "small_signal_gain_db": float(small_signal)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["receive", "compression"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--levels", type=int, default=0, help="compression runs")
+    args = parser.parse_args(argv)
+    try:
+        if args.kind == "receive":
+            results = receive(args.folder)
+        else:
+            if args.levels < 3:
+                raise DataError("compression needs --levels of 3 or more")
+            results = compression(args.folder, args.levels)
+    except DataError as error:
+        print(f"{args.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print_figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""Tone fit, receive gain and compression point against known waveforms."""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import tone
+from measure.spice_data import DataError
+
+STEP = 0.5e-12
+
+
+def write(path, output, source, stop=1.0e-9):
+    time = np.arange(0, stop, STEP)
+    rows = [f"{t:.6e} {o:.9e} {t:.6e} {s:.9e}\n" for t, o, s in zip(time, output(time), source(time))]
+    path.write_text("".join(rows))
+    return path
+
+
+def sine(amplitude, phase=0.0, offset=0.0):
+    return lambda t: offset + amplitude * np.cos(2 * np.pi * tone.TONE_HZ * t + phase)
+
+
+def test_phasor_of_a_cosine():
+    time = np.arange(0, 1e-9, STEP)
+    value = tone.phasor(time, 0.3 + 0.2 * np.cos(2 * np.pi * 35e9 * time - 0.4))
+    assert abs(value) == pytest.approx(0.2, rel=1e-6)
+    assert np.angle(value) == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_half_amplitude_is_minus_three_db(tmp_path):
+    # 2 |Vd|^2 / |Es|^2: half the EMF at the pair is 0.5, -3.01 dB
+    gain, _ = tone.transducer_gain_db(write(tmp_path / "w.txt", sine(0.05), sine(0.1)))
+    assert gain == pytest.approx(10 * math.log10(0.5), abs=1e-4)
+
+
+def test_available_power_of_minus_forty_dbm(tmp_path):
+    emf = math.sqrt(400 * 1e-7)
+    path = write(tmp_path / "w.txt", sine(0.01), sine(emf))
+    assert tone.available_dbm(path) == pytest.approx(-40, abs=1e-4)
+
+
+def test_sign_shows_in_the_phase(tmp_path):
+    _, ratio = tone.transducer_gain_db(write(tmp_path / "w.txt", sine(-0.2), sine(0.1)))
+    assert ratio.real == pytest.approx(-2, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels", [(0.4, 0.3), (0.3, 0.4)])
+def test_receive_takes_the_lower_sign(tmp_path, levels):
+    write(tmp_path / "recv_pos.txt", sine(levels[0]), sine(0.1))
+    write(tmp_path / "recv_neg.txt", sine(-levels[1]), sine(0.1))
+    result = tone.receive(tmp_path)
+    assert result["gain_db"] == pytest.approx(10 * math.log10(2 * 9), abs=1e-4)
+
+
+def test_compression_point(tmp_path):
+    # a gain of 10 dB that falls by 1 dB per 10 dB of input above -30 dBm
+    powers = [-50, -40, -30, -20, -10, 0]
+    for index, power in enumerate(powers):
+        drop = max(0, power + 30) / 10
+        emf = math.sqrt(400 * 1e-3 * 10 ** (power / 10))
+        amplitude = emf * math.sqrt(10 ** ((10 - drop) / 10) / 2)
+        write(tmp_path / f"comp_{index}.txt", sine(amplitude), sine(emf))
+    result = tone.compression(tmp_path, len(powers))
+    assert result["ip1db_dbm"] == pytest.approx(-20, abs=0.01)
+    assert result["small_signal_gain_db"] == pytest.approx(10, abs=1e-3)
+
+
+def test_no_compression_fails(tmp_path):
+    for index, power in enumerate([-50, -40, -30]):
+        emf = math.sqrt(400 * 1e-3 * 10 ** (power / 10))
+        write(tmp_path / f"comp_{index}.txt", sine(emf), sine(emf))
+    with pytest.raises(DataError, match="did not compress"):
+        tone.compression(tmp_path, 3)
+
+
+def test_short_waveform_fails(tmp_path):
+    path = write(tmp_path / "w.txt", sine(0.1), sine(0.1), stop=100e-12)
+    with pytest.raises(DataError, match="shorter"):
+        tone.transducer_gain_db(path)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    path = write(tmp_path / "recv_pos.txt", sine(0.1), sine(0.1))
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(DataError):
+        tone.transducer_gain_db(path)
+    assert tone.main(["receive", str(tmp_path / "nothing")]) == 1
