@@ -52,3 +52,13 @@ def test_bench_without_hbt_fails(tmp_path):
 def test_wrong_port_count_fails(tmp_path):
     code, _ = generate(tmp_path, "bad bench\nxtop vcc mid stage\n.end\n")
     assert code == 1
+
+
+def test_save_lines_name_every_probed_node(tmp_path):
+    save = tmp_path / "save.sp"
+    code = probes.main([str(CASES / "probe_chain.sp"), str(CASES / "probe_cells.sp"),
+                        "--output", str(tmp_path / "probes.sp"), "--save", str(save)])
+    assert code == 0
+    text = save.read_text()
+    for node in ("v(xtop.col)", "v(mid)", "v(vcc)", "v(xtop.xinner.tap)"):
+        assert node in text

@@ -1,0 +1,53 @@
+# oshbeam build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CORNER ?= typical
+BENCHES = sparam noise steps receive power selftest compression
+CELLS = $(wildcard circuits/*.sp)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build rtl probes test typical signoff records sizing clean
+
+all: build
+
+build: rtl probes
+
+# Self-test logic for d_cosim
+rtl: build/rtl/selftest.vvp
+
+build/rtl/selftest.vvp: rtl/selftest.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Device-voltage probes of the transient benches
+probes: build/probes/receive.sp build/probes/selftest.sp
+
+build/probes/receive.sp: benches/receive.sp $(CELLS) measure/probes.py
+	$(PYTHON) -m measure.probes $< $(CELLS) --output $@
+
+build/probes/selftest.sp: benches/selftest.sp $(CELLS) measure/probes.py
+	$(PYTHON) -m measure.probes $< $(CELLS) --thin-oxide --output $@ --save build/probes/selftest_save.sp
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every bench at one corner, with the table of figures
+typical: build
+	$(SIGNOFF) sim signoff/oshbeam.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
+
+# Whole sign-off of every configuration
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+# Design-time tables of the kit's npn13G2
+sizing:
+	$(PYTHON) sizing/hbt_tables.py --corner typical
+	$(PYTHON) sizing/stagger.py
+
+clean:
+	rm -rf build

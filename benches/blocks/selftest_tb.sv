@@ -1,0 +1,153 @@
+// Self-test logic testbench
+`timescale 1ns/1ps
+
+module selftest_tb;
+
+    localparam int DWELL = 4;
+    localparam real PERIOD = 5.0;
+    localparam real V0 = 0.5;
+    localparam real UNIT_READING = 0.010;
+    localparam int DONE_CYCLES = 12 * DWELL + 12;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic test = 1'b0;
+    logic [3:0] w_en = 4'b0000;
+    logic [3:0] w_sgn = 4'b0000;
+    logic cmp = 1'b0;
+    logic [3:0] en, sgn;
+    logic tone_on, track_zero, track_one, share, autozero, latch, so, done;
+
+    int passed = 0;
+    int failed = 0;
+
+    // Planted unit faults, each a mask over units {6, 3, 2, 1}
+    logic [3:0] en_stuck_1 = '0;
+    logic [3:0] en_stuck_0 = '0;
+    logic [3:0] sgn_stuck_1 = '0;
+    logic [3:0] sgn_stuck_0 = '0;
+
+    real reading, hold_zero, hold_one, threshold;
+    logic [15:0] outputs;
+
+    selftest #(.DWELL(DWELL)) dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Detector model, reading grows with the square of the net weight
+    function automatic real detector(logic [3:0] e, logic [3:0] s);
+        int weights[4] = '{1, 2, 3, 6};
+        int net = 0;
+        for (int i = 0; i < 4; i++)
+            if (e[i]) net += s[i] ? -weights[i] : weights[i];
+        return V0 + UNIT_READING * net * net;
+    endfunction
+
+    always @* reading = detector((en | en_stuck_1) & ~en_stuck_0, (sgn | sgn_stuck_1) & ~sgn_stuck_0);
+
+    // Sampler model
+    always @(posedge clk) begin
+        if (track_zero) hold_zero <= reading;
+        if (track_one) hold_one <= reading;
+    end
+
+    always @(posedge share) threshold = hold_zero + (hold_one - hold_zero) / 4.0;
+
+    // Comparator model, decides on the rising latch phase and holds
+    always @(posedge latch) begin
+        #0.5;
+        cmp = (reading > threshold);
+    end
+
+    task automatic check(string name, logic condition);
+        if (condition) begin
+            passed++;
+            $display("  pass  %s", name);
+        end else begin
+            failed++;
+            $display("  FAIL  %s", name);
+        end
+    endtask
+
+    // Run one self-test and collect the serial word
+    task automatic run_selftest(output logic [10:0] word, output int cycles);
+        int count;
+        rst_n = 1'b0;
+        test = 1'b0;
+        repeat (2) @(posedge clk);
+        test = 1'b1;
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        count = 0;
+        word = '0;
+        while (!done && count < 200) begin
+            @(posedge clk);
+            count++;
+            #0.1;
+            if (count > DONE_CYCLES - 11 && count < DONE_CYCLES)
+                word[count - DONE_CYCLES + 10] = so;
+        end
+        word[10] = so;
+        cycles = count;
+    endtask
+
+    task automatic scenario(string name, logic expect_pass, logic [9:0] expect_bits);
+        logic [10:0] word;
+        int cycles;
+        $display("scenario: %s", name);
+        run_selftest(word, cycles);
+        $display("  DONE after %0d cycles, results %b, PASS %b", cycles, word[9:0], word[10]);
+        check({name, ": DONE cycle"}, cycles == DONE_CYCLES);
+        check({name, ": no unknown on SO"}, !$isunknown(word));
+        check({name, ": result bits"}, word[9:0] == expect_bits);
+        check({name, ": PASS"}, word[10] == expect_pass);
+        en_stuck_1 = '0;
+        en_stuck_0 = '0;
+        sgn_stuck_1 = '0;
+        sgn_stuck_0 = '0;
+    endtask
+
+    initial begin
+        $display("selftest_tb: DWELL %0d, %0.1f ns clock", DWELL, PERIOD);
+
+        // Reset state
+        #0.1;
+        rst_n = 1'b0;
+        #1;
+        outputs = {en, sgn, tone_on, track_zero, track_one, share, autozero, latch, so, done};
+        check("reset: outputs known", !$isunknown(outputs));
+
+        // Mission mode
+        $display("scenario: mission mode");
+        rst_n = 1'b1;
+        w_en = 4'b1010;
+        w_sgn = 4'b0110;
+        repeat (3) @(posedge clk);
+        #0.1;
+        check("mission: weight passes through", en == 4'b1010 && sgn == 4'b0110);
+        check("mission: tone off, not done", !tone_on && !done && !so);
+        check("mission: sampler tracks, comparator autozeroes", track_zero && track_one && autozero && !share && !latch);
+        w_en = 4'b0000;
+        w_sgn = 4'b0000;
+
+        // Healthy array, then planted faults
+        scenario("healthy array", 1'b1, 10'b11_1111_1111);
+        en_stuck_1 = 4'b0001;
+        scenario("unit 1 stuck on", 1'b0, 10'b11_1101_1101);
+        en_stuck_0 = 4'b1000;
+        scenario("unit 6 dead", 1'b0, 10'b01_0110_1111);
+        sgn_stuck_0 = 4'b0010;
+        scenario("unit 2 sign stuck positive", 1'b0, 10'b11_0011_1111);
+        sgn_stuck_1 = 4'b0100;
+        scenario("unit 3 sign stuck negative", 1'b0, 10'b01_1011_1111);
+
+        // Back to mission mode
+        test = 1'b0;
+        #0.1;
+        check("test low: DONE clears", !done && !tone_on);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

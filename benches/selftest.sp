@@ -1,0 +1,91 @@
+oshbeam self-test on a DC tester
+.include $ROOT/circuits/oshbeam.sp
+.include $ROOT/benches/dut.inc
+.include $ROOT/build/probes/selftest_save.sp
+
+* Clock 200 MHz and reset from 50 ohm drivers with 50 ps edges
+* Reset is held for 14 ns because d_cosim drives nothing at the operating point,
+* and the hold capacitors must charge before the sequence starts.
+vclk clk_drive 0 pulse(0 {vdd_lv} 2.5n 50p 50p 2.45n 5n)
+rclk clk_drive clk_pin 50
+vrst rst_drive 0 pwl(0 0 14n 0 14.05n {vdd_lv})
+rrst rst_drive rst_pin 50
+vtest test_drive 0 {vdd_lv}
+rtest test_drive test_pin 50
+vweight weight_drive 0 0
+rweight weight_drive weight_pin 50
+
+* Logic inputs
+.model adc_lv adc_bridge(in_low={vdd_lv/2} in_high={vdd_lv/2} rise_delay=10p fall_delay=10p)
+abridge_in [clk_pin rst_pin test_pin weight_pin weight_pin weight_pin weight_pin weight_pin weight_pin weight_pin weight_pin cmp]
++ [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d wsgn0_d cmp_d] adc_lv
+
+* Self-test logic, built by make rtl
+.model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest.vvp"] delay=10p
+alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d wsgn0_d cmp_d]
++ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
++ selftest_logic
+
+* Logic outputs
+.model dac_lv dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} input_load=1e-15 t_rise=50p t_fall=50p)
+abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
++ [en3 en2 en1 en0 sgn3 sgn2 sgn1 sgn0 tone_on track_zero track_one share autozero latch so done] dac_lv
+
+* Test tone, 0 dBm available from 50 ohm: 0.632 V EMF
+vtone tone_src 0 dc 0 sin(0 0.6325 35g)
+rtone_src tone_src tone 50
+
+* RFIN and the outputs are left open, as on a DC tester
+
+* Clear the comparator's output latch
+.ic v(xdut.xcomparator.q)=0 v(xdut.xcomparator.q_b)={vdd_lv}
+
+.option method=gear interp warn=1
+.save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
+.tran 2p 320n 0 2p
+
+.control
+run
+
+* Hold the zero and unit-1 samples
+meas tran v_zero find v(xdut.det) when v(track_zero)=0.6 fall=1
+meas tran v_one find v(xdut.det) when v(track_one)=0.6 fall=1
+let read_one = v_zero - v_one
+let read_one_mv = 1000 * read_one
+echo "reading_one_mv = $&read_one_mv"
+
+* Read each decision as the latch phase ends, steps 3 to 12
+* The detector output falls as the tone grows, so a reading is V0 less the output.
+let null_max = 0
+let step = 3
+while step le 12
+  let edge = step - 2
+  * a failed measure keeps its old value, so drop it first
+  unlet decision level
+  meas tran decision find v(cmp) when v(latch)=0.6 fall=$&edge
+  meas tran level find v(xdut.det) when v(latch)=0.6 rise=$&edge
+  let bit = decision gt 0.6
+  let reading = 1000 * (v_zero - level)
+  echo "decision_$&step = $&bit"
+  echo "reading_mv_$&step = $&reading"
+  if step ge 9
+    let null_max = max(null_max, abs(v_zero - level))
+  end
+  let step = step + 1
+end
+let null_ratio = null_max / read_one
+echo "null_ratio = $&null_ratio"
+
+* Check pass and the time of DONE
+meas tran done_time when v(done)=0.6 rise=1
+let done_ns = done_time * 1e9
+meas tran so_end find v(so) at=319n
+meas tran done_end find v(done) at=319n
+let pass = (so_end gt 0.6) * (done_end gt 0.6)
+echo "done_ns = $&done_ns"
+echo "pass = $&pass"
+
+* Find the largest device voltages
+.include $ROOT/build/probes/selftest.sp
+.endc
+.end

@@ -1,0 +1,31 @@
+* Output buffer
+
+.subckt buffer INP INN OUTP OUTN VCC GND IREF
+
+* secondary damping
+* Loads T3's secondary to a Q near 3, which removes the follower's negative output resistance below the lower mode.
+xrdp INP VCC GND rppd w=2u l=3.5u         $ 490 ohm
+xrdn INN VCC GND rppd w=2u l=3.5u
+
+* emitter followers
+xqfp VCC INP EP GND npn13G2 Nx=6          $ 5 mA, low emitter resistance for the 50 ohm load
+xqfn VCC INN EN GND npn13G2 Nx=6
+xrsp EP FP GND rsil w=4u l=2u              $ 6 ohm, keeps the output resistance positive
+xrsn EN FN GND rsil w=4u l=2u
+
+* dc blocks
+xcop FP OUTP cap_cmim w=28u l=28u          $ 1.2 pF, 5 ohm at 26 GHz
+xcon FN OUTN cap_cmim w=28u l=28u
+
+* current sinks
+xqsp EP SB ESP GND npn13G2 Nx=4
+xqsn EN SB ESN GND npn13G2 Nx=4
+xresp ESP GND GND rsil w=1u l=5u           $ 0.2 V at 5 mA
+xresn ESN GND GND rsil w=1u l=5u
+
+* sink reference
+xqref IREF IREF EREF GND npn13G2 Nx=1
+xrref EREF GND GND rppd w=1u l=15.2u        $ 0.1 mA reference sets 5 mA a sink
+xrsb IREF SB GND rppd w=2u l=2u
+xcsb SB GND cap_cmim w=20u l=20u
+.ends buffer

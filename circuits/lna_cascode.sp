@@ -1,0 +1,38 @@
+* Differential cascode
+.subckt lna_cascode INP INN CT OUTP OUTN VCC GND IREF
+
+* input pair
+xq2p colp INP emitp GND npn13G2 Nx=8 ; Nx=8, 0.45 mA/Nx, gm/IC 20.4/V, fT 235 GHz
+xq2n coln INN emitn GND npn13G2 Nx=8 ; Nx=8, 0.45 mA/Nx, gm/IC 20.4/V, fT 235 GHz
+xrep emitp GND GND rsil w=8u l=4u ; 4.6 ohm degeneration
+xren emitn GND GND rsil w=8u l=4u ; 4.6 ohm degeneration
+
+* cascode
+xq3p OUTP cbase colp GND npn13G2 Nx=8 ; Nx=8, same density as the pair
+xq3n OUTN cbase coln GND npn13G2 Nx=8 ; Nx=8, same density as the pair
+
+* output damping
+xrdp VCC OUTP GND rppd w=2u l=0.8u ; 139 ohm, damps T2's primary for a flat band
+xrdn VCC OUTN GND rppd w=2u l=0.8u ; 139 ohm, damps T2's primary for a flat band
+
+* cascode base
+xrcb VCC cbase GND rppd w=0.5u l=2.9u ; 1.65 kohm, 0.35 V below VCC at 0.2 mA plus base current
+xqcb cbase IREF GND GND npn13G2 Nx=2 ; Nx=2 against the Nx=1 reference diode, 0.2 mA
+xccb cbase GND cap_cmim w=30u l=30u ; 1.4 pF, cascode bases to AC ground
+
+* PTAT cell
+xqa IREF IREF GND GND npn13G2 Nx=1 ; Nx=1, 0.1 mA/Nx, gm/IC 31.7/V, reference diode
+xqb ptat IREF widlar GND npn13G2 Nx=10 ; Nx=10 against Nx=1, ln(13) of delta VBE
+xrw widlar GND GND rppd w=1u l=3.2u ; 900 ohm, about 75 uA with a 0.7 power law in T
+
+* PMOS mirror
+xp0 ptat ptat VCC VCC sg13_hv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u ; hv device because it spans the 1.8 V supply
+xp1 replica ptat VCC VCC sg13_hv_pmos w=110u l=0.5u ng=22 as=37.4p ad=37.4p ps=235u pd=235u ; 5.5 times xp0, 0.45 mA into the replica
+
+* pair replica and centre-tap bias
+xqr replica rbase remit GND npn13G2 Nx=1 ; Nx=1, 0.45 mA/Nx, gm/IC 20.9/V, same density as the pair
+xrre remit GND GND rsil w=1u l=5.3u ; 46 ohm, eight times the pair's degeneration
+xrrb replica rbase GND rppd w=0.5u l=4.3u ; 16 times xrct, cancels the pair's base-current drop
+xrct replica CT GND rppd w=1u l=0.3u ; 148 ohm, feeds the centre tap
+xcct CT GND cap_cmim w=30u l=30u ; 1.4 pF, centre tap to AC ground
+.ends lna_cascode

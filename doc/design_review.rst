@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it at the worst corner: headroom, range, stability and start-up with
+real loads, the self-test sequence, and the CPU time of the longest run. Each
+finding below was fixed in the plan. The last column names the bench or run
+whose printed figure covers it. Where that figure is not yet met, the row stays
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The buffer's emitter follower, driven from T3's inductive secondary,
+       shows a negative output resistance just below T3's lower mode (about
+       -8 + j9 ohm near 28.5 GHz), so abs(S22dd) is above 1 and mu is below 1
+       inside the band.
+     - high
+     - T3's secondary is damped by rppd of 500 ohm or less a side, with a
+       small emitter series resistance in the follower.
+     - ``sparam``: ``mu_min`` (row stability) and ``s22_mag_max`` from 1 to
+       100 GHz at every corner; the ``selftest`` run with RFIN and the outputs
+       open.
+   * - 2
+     - RFIN reaches Q1's base through the few ohms of Lb, so a 50 ohm port
+       pulls the base to about 25 mV and Q1 is off in every bench.
+     - high
+     - A series cap_cmim of about 0.4 pF at RFIN, absorbed into the match.
+     - ``sparam`` prints ``q1_ic_ma`` from its operating point with the ports
+       attached.
+   * - 3
+     - The self-test takes 54 cycles, 270 ns at 200 MHz, while the bench
+       stopped at 250 ns, so DONE never rose.
+     - high
+     - The bench runs to 320 ns and fails unless DONE rises before the end.
+       The sequence has since grown by one code (case 11 below).
+     - ``selftest`` prints ``done_ns`` and fails without DONE.
+   * - 4
+     - With constant bench references gm falls by 300/398 at 125 C. With fT
+       and the degeneration at wcs the chain loses 4.9 to 5.5 dB at
+       slow_hot, not 3 dB.
+     - high
+     - slow_hot allowance of 6 dB and a typical mid-band target of at least
+       18 dB.
+     - ``sparam`` at typical and slow_hot (row s21).
+   * - 5
+     - Q1's noise factor at ss and 125 C is about 1.9 times its typical value,
+       so a 4.3 dB typical figure becomes 6.9 to 7.6 dB at the band edges at
+       slow_hot.
+     - high
+     - Typical mid-band target of 3.5 dB or less, Q1 sized for low rb and low
+       input loss.
+     - ``noise`` at every corner (row noise_figure), with each device's share
+       of the output noise printed.
+   * - 6
+     - Q1's collector feed as rsil drops only 0.24 V at fast_cold, so Q1 sits
+       at 1.65 V, above the 1.6 V limit.
+     - high
+     - An rppd feed dropping 0.45 V at typical, and every resistor-set node
+       budgeted with its corner and temperature coefficient.
+     - ``receive`` at fast_cold: ``vce_max_v`` (row headroom), with the
+       safe-operating-area check on in the deck.
+   * - 7
+     - The first stagger centred all three transformers near 31 to 33 GHz,
+       while Q1's fT/f slope tilts the input down 4.5 dB over the band. The
+       best fit was 3 dB peak to peak, 7.4 dB with Q1.
+     - medium
+     - T3 moved to modes near 32 and 44.6 GHz with a damped secondary; the
+       stagger is derived by ``sizing/stagger.py``.
+     - ``sparam`` prints ``s21_ripple_db`` over 26 to 43 GHz.
+   * - 8
+     - A 0 dBm tone into a grounded switch node overdrives the series nmos and
+       forward-biases its drain, and the off shunt clips the negative peaks.
+     - medium
+     - On-chip 50 ohm termination, a DC block, the switch node biased at
+       VDD_LV/2, transmission gates.
+     - ``selftest`` prints ``vlv_max_v``, the largest terminal voltage of any
+       sg13_lv device, at every corner.
+   * - 9
+     - The CPU budget added to about 140 CPU minutes, not 100, and the
+       self-test alone takes about 13 minutes a corner.
+     - medium
+     - Mismatch samples run at the typical corner only, steps runs its 24
+       codes in one process at 35 GHz, and each bench's CPU time is recorded.
+     - The CI log of a whole sign-off, and the CPU table in the datasheet.
+   * - 10
+     - The self-test was shown only at 200 MHz. A tester with low-frequency
+       pins runs it at 10 MHz, where the threshold is held about 4 us and an
+       undersized hold droops more than the 2.5 mV margin.
+     - high
+     - The slowest clock is set at 10 MHz. The hold capacitors and switches
+       are sized for it.
+     - ``droop`` holds a threshold for the 10 MHz sequence and prints
+       ``droop_mv`` at every corner (row hold_droop).
+   * - 11
+     - An enable of unit 1 stuck at 1 makes the unit-1 sample equal the zero
+       sample, so the threshold equals V0, and only steps 3 and 4 can catch it,
+       on comparator noise.
+     - medium
+     - A code +3-2 with unit 1 disabled and its sign negative, expecting
+       above. A stuck-on unit 1 cancels the remaining unit and fails.
+     - The logic testbench (``rtlcheck``) plants the stuck enable and prints
+       its failures (row selftest_cases).
+   * - 12
+     - The 1.6 V collector-emitter limit was gated only under the -40 dBm
+       receive tone, not under the much larger self-test tone.
+     - medium
+     - The self-test bench probes every npn13G2 as the receive bench does.
+     - ``selftest`` prints ``vce_max_v`` (row selftest_headroom).
+
+The reviewers also checked and found sound: the power sum, the k and f0
+arithmetic of the double-resonant couplings, the code-independent loading of
+the three-way steered cells, weight steps over the kit's 10% per-instance area
+mismatch, the mirrored nulls against a stuck sign bit, the quarter threshold by
+charge sharing, S11 with up to 10 fF of tone capacitor, and the off-steering
+ratio.

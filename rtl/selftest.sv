@@ -1,0 +1,187 @@
+// Self-test sequencer and weight multiplexer
+`timescale 1ns/1ps
+
+module selftest #(
+    parameter int DWELL = 4    // at least 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test,
+    input  logic [3:0] w_en,
+    input  logic [3:0] w_sgn,
+    input  logic       cmp,
+    output logic [3:0] en,
+    output logic [3:0] sgn,
+    output logic       tone_on,
+    output logic       track_zero,
+    output logic       track_one,
+    output logic       share,
+    output logic       autozero,
+    output logic       latch,
+    output logic       so,
+    output logic       done
+);
+
+    localparam int STEPS = 12;
+    localparam int FIRST_COMPARE = 3;
+    localparam int RESULTS = STEPS - FIRST_COMPARE + 1;
+    localparam int SHIFT_BITS = RESULTS + 1;
+    localparam int COUNT_BITS = (DWELL > 2) ? $clog2(DWELL) : 2;
+
+    typedef enum logic [1:0] {IDLE, RUN, SHIFT, FINISHED} phase_t;
+
+    phase_t phase;
+    logic [3:0] step;
+    logic [COUNT_BITS-1:0] count;
+    logic [3:0] bit_index;
+    logic [RESULTS-1:0] results;
+    logic [3:0] slot;
+    logic last_cycle;
+    logic idle;
+
+    logic [3:0] code_en, code_sgn;
+    logic expect_above;
+    logic track_zero_d, track_one_d, share_d, autozero_d, latch_d, so_d, done_d;
+    logic [3:0] code_en_q, code_sgn_q;
+    logic expect_q, so_q, done_q;
+
+    assign last_cycle = (count == COUNT_BITS'(DWELL - 1));
+
+    // Code table, unit bits {6, 3, 2, 1}
+    always_comb begin
+        code_en = 4'b0000;
+        code_sgn = 4'b0000;
+        expect_above = 1'b0;
+        if (phase == RUN) begin
+            case (step)
+                4'd2:  code_en = 4'b0001;
+                4'd4:  begin code_en = 4'b0001; expect_above = 1'b1; end
+                4'd5:  begin code_en = 4'b0010; expect_above = 1'b1; end
+                4'd6:  begin code_en = 4'b0100; expect_above = 1'b1; end
+                4'd7:  begin code_en = 4'b1000; expect_above = 1'b1; end
+                // Unit 1 is off with its sign set, so a unit 1 stuck on cancels the residue
+                4'd8:  begin code_en = 4'b0110; code_sgn = 4'b0011; expect_above = 1'b1; end
+                4'd9:  begin code_en = 4'b0111; code_sgn = 4'b0011; end
+                4'd10: begin code_en = 4'b1111; code_sgn = 4'b0111; end
+                4'd11: begin code_en = 4'b0111; code_sgn = 4'b0100; end
+                4'd12: begin code_en = 4'b1111; code_sgn = 4'b1000; end
+                default: ;
+            endcase
+        end
+    end
+
+    // Sampler and comparator phases
+    // Outside a run the sampler tracks and the comparator autozeroes, so the hold capacitors start settled.
+    // Within step 1 the zero switch opens first, then autozero ends a cycle before the code changes,
+    // which gives the comparator's delayed output storage time to open on a still detector.
+    // The unit-1 switch likewise opens a cycle before the code changes.
+    assign idle = (phase == IDLE);
+
+    always_comb begin
+        track_zero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(DWELL - 2)));
+        autozero_d = idle || ((phase == RUN) && (step == 4'd1) && !last_cycle);
+        track_one_d = idle || ((phase == RUN) && ((step == 4'd1) || (step == 4'd2 && !last_cycle)));
+        // Share one cycle into step 3, so it never overlaps the unit-1 switch
+        share_d = ((phase == RUN) && ((step > 4'd3) || (step == 4'd3 && count != 0)))
+                  || (phase == SHIFT) || (phase == FINISHED);
+        latch_d = (phase == RUN) && (step >= 4'd3) && last_cycle;
+    end
+
+    // Serial results, first compare first, then PASS
+    always_comb begin
+        so_d = 1'b0;
+        done_d = 1'b0;
+        if (phase == SHIFT)
+            so_d = (bit_index < 4'(RESULTS)) ? results[bit_index] : &results;
+        if (phase == FINISHED) begin
+            so_d = &results;
+            done_d = 1'b1;
+        end
+    end
+
+    // Sequencer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= IDLE;
+            step <= 4'd1;
+            count <= '0;
+            bit_index <= '0;
+        end else if (!test) begin
+            phase <= IDLE;
+            step <= 4'd1;
+            count <= '0;
+            bit_index <= '0;
+        end else begin
+            case (phase)
+                IDLE: phase <= RUN;
+                RUN: begin
+                    count <= last_cycle ? '0 : count + 1'b1;
+                    if (last_cycle) begin
+                        if (step == 4'(STEPS))
+                            phase <= SHIFT;
+                        else
+                            step <= step + 4'd1;
+                    end
+                end
+                SHIFT: begin
+                    // The last decision lands one cycle into SHIFT, long before it is shifted out
+                    if (bit_index == 4'(SHIFT_BITS - 2))
+                        phase <= FINISHED;
+                    else
+                        bit_index <= bit_index + 4'd1;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // Output registers
+    // The tracking phases reset high, which is also their state in mission mode
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_en_q <= '0;
+            code_sgn_q <= '0;
+            expect_q <= 1'b0;
+            track_zero <= 1'b1;
+            track_one <= 1'b1;
+            share <= 1'b0;
+            autozero <= 1'b1;
+            latch <= 1'b0;
+            so_q <= 1'b0;
+            done_q <= 1'b0;
+        end else begin
+            code_en_q <= code_en;
+            code_sgn_q <= code_sgn;
+            expect_q <= expect_above;
+            track_zero <= !test || track_zero_d;
+            track_one <= !test || track_one_d;
+            share <= test && share_d;
+            autozero <= !test || autozero_d;
+            latch <= test && latch_d;
+            so_q <= test && so_d;
+            done_q <= test && done_d;
+        end
+    end
+
+    // Decisions, taken at the edge that ends the latch cycle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            results <= '0;
+            slot <= '0;
+        end else if (!test) begin
+            results <= '0;
+            slot <= '0;
+        end else if (latch && slot < 4'(RESULTS)) begin
+            results[slot] <= (cmp == expect_q);
+            slot <= slot + 4'd1;
+        end
+    end
+
+    // Mission mode passes the weight straight through
+    assign en = test ? code_en_q : w_en;
+    assign sgn = test ? code_sgn_q : w_sgn;
+    assign tone_on = test;
+    assign so = test && so_q;
+    assign done = test && done_q;
+
+endmodule
