@@ -8,7 +8,7 @@ BENCHES = sparam noise steps receive power selftest compression
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl probes test typical signoff records sizing clean
+.PHONY: all build rtl rtlcheck probes test typical signoff records sizing clean
 
 all: build
 
@@ -20,6 +20,12 @@ rtl: build/rtl/selftest.vvp
 build/rtl/selftest.vvp: rtl/selftest.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Self-checking logic testbench with planted unit faults
+rtlcheck:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/selftest_tb.vvp rtl/selftest.sv benches/selftest_tb.sv
+	vvp -n build/rtl/selftest_tb.vvp
 
 # Device-voltage probes of the transient benches
 probes: build/probes/receive.sp build/probes/selftest.sp

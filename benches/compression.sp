@@ -8,7 +8,7 @@ rsource src rfin 50
 rloadp outp 0 50
 rloadn outn 0 50
 
-.option method=gear
+.option method=trap
 .save v(src) v(outp) v(outn)
 .control
 * available power from -50 to 0 dBm in 5 dB steps
@@ -17,7 +17,7 @@ while level < 11
   let dbm = -50 + 5 * level
   let emf = sqrt(0.4 * 10^(dbm / 10))
   alter @vrf[sin] = [ 0 $&emf 35g ]
-  tran 0.25p 1n
+  tran 0.5p 1n 0 0.5p
   linearize v(outp) v(outn) v(src)
   set index = $&level
   wrdata comp_{$index}.txt v(outp)-v(outn) v(src)

@@ -40,7 +40,9 @@ rtone_src tone_src tone 50
 * Clear the comparator's output latch
 .ic v(xdut.xcomparator.q)=0 v(xdut.xcomparator.q_b)={vdd_lv}
 
-.option method=gear interp warn=1
+* Trapezoidal integration, because gear damps the 35 GHz tone by several dB at
+* the 2 ps step that keeps this run within its time.
+.option method=trap interp warn=1
 .save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
 .tran 2p 320n 0 2p
 

@@ -3,9 +3,9 @@
 .subckt buffer INP INN OUTP OUTN VCC GND IREF
 
 * secondary damping
-* Loads T3's secondary to a Q near 3, which removes the follower's negative output resistance below the lower mode.
-xrdp INP VCC GND rppd w=2u l=3.5u         $ 490 ohm
-xrdn INN VCC GND rppd w=2u l=3.5u
+* Loads T3's secondary to a Q near 1, which removes the follower's negative output resistance below the lower mode.
+xrdp INP VCC GND rppd w=2u l=1.04u         $ 170 ohm, also flattens the top of the band
+xrdn INN VCC GND rppd w=2u l=1.04u
 
 * emitter followers
 xqfp VCC INP EP GND npn13G2 Nx=6          $ 5 mA, low emitter resistance for the 50 ohm load

@@ -3,9 +3,9 @@
 
 * input match
 xcb RFIN match cap_cmim w=16u l=16u ; 0.39 pF DC block, absorbed in the series resonance
-xlb match BASE inductor l=390p q=12 f0=35g cp=6f ; sets the input resonance near 33 GHz with Q1's input capacitance
-xq1 COL BASE emit GND npn13G2 Nx=10 ; Nx=10, 0.55 mA/Nx, gm/IC 18.6/V, fT 255 GHz, largest Nx for low rb
-xle emit GND inductor l=82p q=12 f0=35g cp=1f ; real input part near 50 ohm behind the pad
+xlb match BASE inductor l=274p q=12 f0=35g cp=6f ; input resonance with Q1's input capacitance, short for low loss and S11 at fast_cold
+xq1 COL BASE emit GND npn13G2 Nx=10 ; Nx=10, 0.53 mA/Nx, gm/IC 18.6/V, fT 255 GHz, largest Nx for low rb
+xle emit GND inductor l=100p q=12 f0=35g cp=1f ; real input part near 50 ohm behind the pad
 
 * collector feed
 xrfeed VCC FEED GND rppd w=6u l=1.7u ; 87 ohm, drops 0.45 V at 5.5 mA

@@ -21,7 +21,7 @@ xtone TONE tone_out TONE_ON VDD_LV GND tone_switch
 xwire_tone tone_out base wire c=2f
 xlna rfin_core base col feed VCC GND IREF_LNA1 lna_input
 xwire_col col t1_p wire
-xt1 t1_p feed t1_tap t1_sp t1_ct t1_sn transformer lp=570p ls=985p k=0.68 cp=10f cs=10f cps=4f
+xt1 t1_p feed t1_tap t1_sp t1_ct t1_sn transformer lp=1.46n ls=1.15n k=0.79 cp=10f cs=10f cps=4f
 
 * cascode
 xwire_cas_p t1_sp cas_inp wire
@@ -29,7 +29,7 @@ xwire_cas_n t1_sn cas_inn wire
 xcascode cas_inp cas_inn t1_ct cas_outp cas_outn VCC GND IREF_LNA2 lna_cascode
 xwire_t2_p cas_outp t2_pp wire
 xwire_t2_n cas_outn t2_pn wire
-xt2 t2_pp VCC t2_pn t2_sp t2_ct t2_sn transformer lp=640p ls=555p k=0.32 cp=10f cs=10f cps=4f
+xt2 t2_pp VCC t2_pn t2_sp t2_ct t2_sn transformer lp=1.2n ls=280p k=0.48 cp=10f cs=10f cps=4f
 
 * VGA and its steering driver
 xwire_vga_p t2_sp vga_inp wire
@@ -39,7 +39,7 @@ xvga vga_inp vga_inn t2_ct vga_outp vga_outn VCC GND IREF_VGA
 xdriver EN0 EN1 EN2 EN3 SGN0 SGN1 SGN2 SGN3 p1 n1 d1 p2 n2 d2 p3 n3 d3 p6 n6 d6 VCC VDD_LV GND vga_driver
 xwire_t3_p vga_outp t3_pp wire
 xwire_t3_n vga_outn t3_pn wire
-xt3 t3_pp VCC t3_pn t3_sp VCC t3_sn transformer lp=380p ls=1.3n k=0.40 cp=20f cs=20f cps=6f
+xt3 t3_pp VCC t3_pn t3_sp VCC t3_sn transformer lp=280p ls=1.28n k=0.34 cp=20f cs=20f cps=6f
 
 * output buffer
 xwire_buf_p t3_sp buf_inp wire

@@ -29,6 +29,10 @@ xrref eref GND GND rppd w=1u l=5.6u   $ sets 0.3 mA a device against the 0.1 mA 
 xrct IREF CT GND rppd w=4u l=1u       $ isolates the reference from the centre tap
 xcct CT GND cap_cmim w=25u l=25u      $ about 0.95 pF centre-tap decoupling
 
+* input damping
+* Loads T2's secondary so that the chain's gain stays flat when the corners move the resonances.
+xrin INP INN GND rppd w=1u l=2.52u     $ 720 ohm differential
+
 * unit 1, the centre cell
 xc1a INP INN OUTP OUTN VCC GND P1 N1 D1 vga_cell
 

@@ -132,7 +132,7 @@ def difference(first, second):
 
 
 def control_lines(devices, name, pairs, absolute):
-    lines = [f"let {name} = 0"]
+    lines = [f"let {name} = 0", f"set {name}_device = none"]
     for _, path, nodes in devices:
         for first, second in pairs:
             expression = difference(nodes[first], nodes[second])
@@ -141,8 +141,9 @@ def control_lines(devices, name, pairs, absolute):
             if absolute:
                 expression = f"abs({expression})"
             lines += [f"let probe = vecmax({expression})",
-                      f"if probe gt {name}", f"  let {name} = probe", "end"]
+                      f"if probe gt {name}", f"  let {name} = probe", f"  set {name}_device = {path}", "end"]
     lines.append(f'echo "{name} = $&{name}"')
+    lines.append(f'echo "{name} is at ${name}_device"')
     return lines
 
 

@@ -42,6 +42,8 @@ def test_largest_voltage_through_ngspice(tmp_path, lower):
     # xq2 takes half the supply, xq1 its share of the 300 ohm, 1k and rmid divider
     first = 1.8 * 1000 / (1300 + lower)
     assert float(line.split("=")[1]) == pytest.approx(max(0.9, first), rel=1e-4)
+    worst = "xtop.xq1" if first > 0.9 else "xtop.xinner.xq2"
+    assert f"vce_max_v is at {worst}" in run.stdout
 
 
 def test_bench_without_hbt_fails(tmp_path):

@@ -69,11 +69,11 @@ xcmp det thr autozero latch cmp_a vdd_lv 0 iref_cmp strongarm
 .control
 let v0 = 0.5
 let unit = 0.01
-save det_src thr det cmp_a so done latch vdd_lv xsampler.one xcmp.q xcmp.q_b
-+ xcmp.gate1p xcmp.gate1n xcmp.out1p xcmp.out1n xcmp.out2p xcmp.out2n xcmp.gate2p xcmp.gate2n xcmp.latch_p xcmp.latch_n
-+ xcmp.side_p xcmp.side_n xcmp.decide_p xcmp.decide_n xcmp.tail1 xcmp.tail2 xcmp.bias_p
-+ xtone.switch xtone.near xtone.mid base
-
+save det_src thr det cmp_a so done latch xsampler.one xcmp.q xcmp.q_b xcmp.bias_p vdd_lv xcmp.gate1p
++ xcmp.az_gate_in xcmp.bias_in xcmp.gate1n xcmp.tail1 xcmp.out1n xcmp.out1p xcmp.gate2p
++ xcmp.az_gate_out xcmp.gate2n xcmp.tail2 xcmp.out2n xcmp.out2p xcmp.gate3p xcmp.gate3n xcmp.tail3
++ xcmp.out3n xcmp.out3p xcmp.latch_p xcmp.bias_latch xcmp.latch_n xcmp.tail_latch xcmp.clock
++ xcmp.side_p xcmp.side_n xcmp.decide_n xcmp.decide_p
 run
 
 * Read each decision as the latch phase ends, steps 3 to 12
@@ -107,27 +107,58 @@ let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 
-* Find the largest voltage between any two nodes of the thin-oxide domain, an upper bound for every device
+* Find the largest voltage across each thin-oxide device of the comparator
 * The window starts after reset, because d_cosim leaves the switches open at the operating point
-let nodes_high = vecmax(v(vdd_lv))
-let nodes_low = 0
-set node_high = vdd_lv
-set node_low = ground
-foreach node thr det cmp_a xsampler.one xcmp.q xcmp.q_b xcmp.gate1p xcmp.gate1n xcmp.out1p xcmp.out1n xcmp.out2p xcmp.out2n xcmp.gate2p xcmp.gate2n xcmp.latch_p xcmp.latch_n xcmp.side_p xcmp.side_n xcmp.decide_p xcmp.decide_n xcmp.tail1 xcmp.tail2 xcmp.bias_p xtone.switch xtone.near xtone.mid base
-  meas tran top max v($node) from=20n
-  meas tran bottom min v($node) from=20n
-  if top gt nodes_high
-    let nodes_high = top
-    set node_high = $node
-  end
-  if bottom lt nodes_low
-    let nodes_low = bottom
-    set node_low = $node
+let window = time ge 20n
+let ground = 0 * time
+let vlv_xp_diode = vecmax(window * (max(v(xcmp.bias_p), v(vdd_lv)) - min(v(xcmp.bias_p), v(vdd_lv))))
+let vlv_xn_az_inp = vecmax(window * (max(max(max(v(xcmp.gate1p), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate1p), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground)))
+let vlv_xn_az_inn = vecmax(window * (max(max(max(v(xcmp.gate1n), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate1n), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground)))
+let vlv_xp_tail1 = vecmax(window * (max(max(v(xcmp.tail1), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail1), v(xcmp.bias_p)), v(vdd_lv))))
+let vlv_xp_in1p = vecmax(window * (max(max(max(v(xcmp.out1n), v(xcmp.gate1p)), v(xcmp.tail1)), v(vdd_lv)) - min(min(min(v(xcmp.out1n), v(xcmp.gate1p)), v(xcmp.tail1)), v(vdd_lv))))
+let vlv_xp_in1n = vecmax(window * (max(max(max(v(xcmp.out1p), v(xcmp.gate1n)), v(xcmp.tail1)), v(vdd_lv)) - min(min(min(v(xcmp.out1p), v(xcmp.gate1n)), v(xcmp.tail1)), v(vdd_lv))))
+let vlv_xn_clamp1p = vecmax(window * (max(max(v(xcmp.out1p), v(xcmp.out1n)), ground) - min(min(v(xcmp.out1p), v(xcmp.out1n)), ground)))
+let vlv_xn_clamp1n = vecmax(window * (max(max(v(xcmp.out1n), v(xcmp.out1p)), ground) - min(min(v(xcmp.out1n), v(xcmp.out1p)), ground)))
+let vlv_xn_az1p = vecmax(window * (max(max(max(v(xcmp.gate2p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate2p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
+let vlv_xn_az1n = vecmax(window * (max(max(max(v(xcmp.gate2n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate2n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
+let vlv_xp_tail2 = vecmax(window * (max(max(v(xcmp.tail2), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail2), v(xcmp.bias_p)), v(vdd_lv))))
+let vlv_xp_in2p = vecmax(window * (max(max(max(v(xcmp.out2n), v(xcmp.gate2p)), v(xcmp.tail2)), v(vdd_lv)) - min(min(min(v(xcmp.out2n), v(xcmp.gate2p)), v(xcmp.tail2)), v(vdd_lv))))
+let vlv_xp_in2n = vecmax(window * (max(max(max(v(xcmp.out2p), v(xcmp.gate2n)), v(xcmp.tail2)), v(vdd_lv)) - min(min(min(v(xcmp.out2p), v(xcmp.gate2n)), v(xcmp.tail2)), v(vdd_lv))))
+let vlv_xn_clamp2p = vecmax(window * (max(max(v(xcmp.out2p), v(xcmp.out2n)), ground) - min(min(v(xcmp.out2p), v(xcmp.out2n)), ground)))
+let vlv_xn_clamp2n = vecmax(window * (max(max(v(xcmp.out2n), v(xcmp.out2p)), ground) - min(min(v(xcmp.out2n), v(xcmp.out2p)), ground)))
+let vlv_xn_az2p = vecmax(window * (max(max(max(v(xcmp.gate3p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate3p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
+let vlv_xn_az2n = vecmax(window * (max(max(max(v(xcmp.gate3n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate3n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
+let vlv_xp_tail3 = vecmax(window * (max(max(v(xcmp.tail3), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail3), v(xcmp.bias_p)), v(vdd_lv))))
+let vlv_xp_in3p = vecmax(window * (max(max(max(v(xcmp.out3n), v(xcmp.gate3p)), v(xcmp.tail3)), v(vdd_lv)) - min(min(min(v(xcmp.out3n), v(xcmp.gate3p)), v(xcmp.tail3)), v(vdd_lv))))
+let vlv_xp_in3n = vecmax(window * (max(max(max(v(xcmp.out3p), v(xcmp.gate3n)), v(xcmp.tail3)), v(vdd_lv)) - min(min(min(v(xcmp.out3p), v(xcmp.gate3n)), v(xcmp.tail3)), v(vdd_lv))))
+let vlv_xn_az3p = vecmax(window * (max(max(max(v(xcmp.latch_p), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground) - min(min(min(v(xcmp.latch_p), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground)))
+let vlv_xn_az3n = vecmax(window * (max(max(max(v(xcmp.latch_n), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground) - min(min(min(v(xcmp.latch_n), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground)))
+let vlv_xn_clock = vecmax(window * (max(max(v(xcmp.tail_latch), v(xcmp.clock)), ground) - min(min(v(xcmp.tail_latch), v(xcmp.clock)), ground)))
+let vlv_xn_inp = vecmax(window * (max(max(max(v(xcmp.side_p), v(xcmp.latch_p)), v(xcmp.tail_latch)), ground) - min(min(min(v(xcmp.side_p), v(xcmp.latch_p)), v(xcmp.tail_latch)), ground)))
+let vlv_xn_inn = vecmax(window * (max(max(max(v(xcmp.side_n), v(xcmp.latch_n)), v(xcmp.tail_latch)), ground) - min(min(min(v(xcmp.side_n), v(xcmp.latch_n)), v(xcmp.tail_latch)), ground)))
+let vlv_xn_crossp = vecmax(window * (max(max(max(v(xcmp.decide_n), v(xcmp.decide_p)), v(xcmp.side_p)), ground) - min(min(min(v(xcmp.decide_n), v(xcmp.decide_p)), v(xcmp.side_p)), ground)))
+let vlv_xn_crossn = vecmax(window * (max(max(max(v(xcmp.decide_p), v(xcmp.decide_n)), v(xcmp.side_n)), ground) - min(min(min(v(xcmp.decide_p), v(xcmp.decide_n)), v(xcmp.side_n)), ground)))
+let vlv_xp_crossp = vecmax(window * (max(max(v(xcmp.decide_n), v(xcmp.decide_p)), v(vdd_lv)) - min(min(v(xcmp.decide_n), v(xcmp.decide_p)), v(vdd_lv))))
+let vlv_xp_crossn = vecmax(window * (max(max(v(xcmp.decide_p), v(xcmp.decide_n)), v(vdd_lv)) - min(min(v(xcmp.decide_p), v(xcmp.decide_n)), v(vdd_lv))))
+let vlv_xp_pre1 = vecmax(window * (max(max(v(xcmp.decide_p), v(xcmp.clock)), v(vdd_lv)) - min(min(v(xcmp.decide_p), v(xcmp.clock)), v(vdd_lv))))
+let vlv_xp_pre2 = vecmax(window * (max(max(v(xcmp.decide_n), v(xcmp.clock)), v(vdd_lv)) - min(min(v(xcmp.decide_n), v(xcmp.clock)), v(vdd_lv))))
+let vlv_xp_equal = vecmax(window * (max(max(max(v(xcmp.decide_p), v(xcmp.clock)), v(xcmp.decide_n)), v(vdd_lv)) - min(min(min(v(xcmp.decide_p), v(xcmp.clock)), v(xcmp.decide_n)), v(vdd_lv))))
+
+* Report every device and the worst one
+let vlv_max = 0
+set vlv_device = none
+foreach device xp_diode xn_az_inp xn_az_inn xp_tail1 xp_in1p xp_in1n xn_clamp1p xn_clamp1n xn_az1p
++ xn_az1n xp_tail2 xp_in2p xp_in2n xn_clamp2p xn_clamp2n xn_az2p xn_az2n xp_tail3 xp_in3p xp_in3n
++ xn_az3p xn_az3n xn_clock xn_inp xn_inn xn_crossp xn_crossn xp_crossp xp_crossn xp_pre1 xp_pre2
++ xp_equal
+  let stress = vlv_$device
+  echo "vlv $device: $&stress"
+  if stress gt vlv_max
+    let vlv_max = stress
+    set vlv_device = $device
   end
 end
-let vlv_max = nodes_high - nodes_low
 echo "vlv_max_v = $&vlv_max"
-echo "vlv_node_high: $node_high"
-echo "vlv_node_low: $node_low"
+echo "vlv_device: $vlv_device"
 .endc
 .end

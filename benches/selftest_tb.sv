@@ -147,6 +147,7 @@ module selftest_tb;
         check("test low: DONE clears", !done && !tone_on);
 
         $display("%0d passed, %0d failed", passed, failed);
+        $display("failures = %0d", failed);
         $finish;
     end
 

@@ -1,0 +1,64 @@
+# oshbeam
+
+oshbeam is one receive element of a Cartesian phased array for 5G NR between
+26 and 43 GHz, on IHP SG13G2. It takes one antenna element from its pad to one
+axis of the array's weight: a low-noise front end, a VGA of current-steered Gm
+units weighted 1, 2, 3 and 6, each with its own sign bit, and a 50 ohm
+emitter-follower buffer. Every stage is coupled by a loosely coupled
+transformer whose two windings resonate near mid-band (double-resonant
+coupling), and the stages are staggered so that each lifts the band edges
+that the one before it loses. A self-test path (an HBT power detector, a
+sampler, an autozeroed StrongARM comparator and its sequencer) lets a tester
+with only DC and low-frequency pins screen every Gm unit and its polarity with
+an on-chip 35 GHz tone.
+
+```
+          TONE (35 GHz) -> tone_switch --+
+                                          |
+RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array -> T3 -> buffer -> OUTP, OUTN
+                                                                          ^              |
+                                            vga_driver <- EN[3:0], SGN[3:0]              +-> detector -> sampler -> strongarm
+                                                   ^                                                                 |
+                              W_EN, W_SGN, TEST, CLK, RST_N -> selftest logic <----------------------------------- CMP -> SO, DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and
+`signoff`, the sign-off command of this machine. `signoff` is a tool that the
+project needs, not part of it. The last line of a `signoff run` is its
+verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
+
+Run every bench at the typical corner and print the table of figures (the
+main job):
+
+    make typical
+
+Run the tests of the measurement code (the command that CI runs):
+
+    make test
+
+`make signoff` runs the whole sign-off of every configuration in `signoff/`,
+at every corner and over mismatch, and `.ci/run` installs the packages, builds
+the logic, runs the tests and the sign-off, and prints `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file as a hand-written SPICE subcircuit, the top level `oshbeam.sp`, and the lumped inductor, transformer and wire models |
+| rtl/ | `selftest.sv`, the self-test sequencer and the mission-mode weight pass-through |
+| benches/ | ngspice decks of the benches, and the logic testbench |
+| measure/ | post-processing of the benches (scikit-rf for S-parameters) |
+| sizing/ | gm/IC and fT tables of npn13G2 and the transformer stagger |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| doc/ | the datasheet, the design review and the design notes |
+| tests/ | tests of the measurement code, with their cases |
+
+scikit-rf is used as served by PyPI (2.3.0).
