@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typical
-BENCHES = sparam noise steps receive power selftest compression
+BENCHES = sparam noise steps receive power compression droop rtlcheck selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -49,6 +49,20 @@ signoff: build
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
+
+# Longer sweeps, recorded in doc/records whether they pass or fail
+CORNERS = typical,slow_cold,slow_hot,fast_cold,fast_hot
+RECORDS = compression
+
+records: build
+	@mkdir -p doc/records build/records
+	@for bench in $(RECORDS); do \
+	  $(SIGNOFF) sim signoff/oshbeam.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/records/$$bench > build/records/$$bench.log 2>&1; \
+	  echo "exit status $$?" >> build/records/$$bench.log; \
+	  cp build/records/$$bench.log doc/records/$$bench.log; \
+	  cp build/records/$$bench/spec/table.md doc/records/$$bench.md; \
+	done
 
 # Design-time tables of the kit's npn13G2
 sizing:

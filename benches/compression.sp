@@ -2,6 +2,7 @@ oshbeam input 1 dB compression at 35 GHz
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/mission.inc
+.include $ROOT/benches/signs.inc
 
 vrf src 0 dc 0 sin(0 6.325m 35g)
 rsource src rfin 50

@@ -2,6 +2,7 @@ oshbeam noise figure at maximum magnitude
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/mission.inc
+.include $ROOT/benches/signs.inc
 
 * The source resistor is noiseless and the post-processing adds 4kT0R at 290 K,
 * because the instance temperature of an ngspice resistor acts as an offset here.

@@ -2,6 +2,7 @@ oshbeam supply power at maximum magnitude
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/mission.inc
+.include $ROOT/benches/signs.inc
 
 rsource rfin 0 50
 rloadp outp 0 50

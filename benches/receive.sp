@@ -9,25 +9,22 @@ rsource src rfin 50
 rloadp outp 0 50
 rloadn outn 0 50
 
+* Both signs in one run: the sign bits rise at 1.2 ns, as a new weight would.
+* A second operating point after altering the sign sources does not converge.
+.param switch=1.2n
+vsign sign_drive 0 pwl(0 0 {switch} 0 {switch+50p} {vdd_lv})
+rsign0 sign_drive sgn0 100
+rsign1 sign_drive sgn1 100
+rsign2 sign_drive sgn2 100
+rsign3 sign_drive sgn3 100
+
 * Trapezoidal integration at 0.5 ps, because gear at coarser steps damps the
 * 35 GHz tone by several dB through the high-Q windings.
 .option warn=1 method=trap
 .control
-* positive sign
-tran 0.5p 1.2n 0 0.5p
+tran 0.5p 2.6n 0 0.5p
 .include $ROOT/build/probes/receive.sp
-linearize v(outp) v(outn) v(src)
-wrdata recv_pos.txt v(outp)-v(outn) v(src)
-
-* negative sign
-let high = @vlv[dc]
-alter vsgn0 dc = $&high
-alter vsgn1 dc = $&high
-alter vsgn2 dc = $&high
-alter vsgn3 dc = $&high
-tran 0.5p 1.2n 0 0.5p
-.include $ROOT/build/probes/receive.sp
-linearize v(outp) v(outn) v(src)
-wrdata recv_neg.txt v(outp)-v(outn) v(src)
+linearize v(outp) v(outn) v(src) v(sign_drive)
+wrdata recv.txt v(outp)-v(outn) v(src) v(sign_drive)
 .endc
 .end

@@ -2,6 +2,7 @@ oshbeam gain steps at 35 GHz
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/mission.inc
+.include $ROOT/benches/signs.inc
 
 vrf src 0 dc 0 ac 1
 rsource src rfin 50

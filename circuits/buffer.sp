@@ -23,9 +23,22 @@ xqsn EN SB ESN GND npn13G2 Nx=4
 xresp ESP GND GND rsil w=1u l=5u           $ 0.2 V at 5 mA
 xresn ESN GND GND rsil w=1u l=5u
 
-* sink reference
-xqref IREF IREF EREF GND npn13G2 Nx=1
-xrref EREF GND GND rppd w=1u l=15.2u        $ 0.1 mA reference sets 5 mA a sink
-xrsb IREF SB GND rppd w=2u l=2u
+* PTAT cell
+xqa IREF IREF GND GND npn13G2 Nx=1         $ reference diode at 0.1 mA
+xqb ptat IREF widlar GND npn13G2 Nx=10     $ ln(40) of delta VBE at 25 uA
+xrw widlar GND GND rhigh w=1u l=2.6u       $ 3.8 kohm, rhigh so that its tempco offsets the wcs corner when hot
+
+* PMOS mirror
+xp0 ptat ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xp1 replica ptat VCC VCC sg13_hv_pmos w=262u l=0.5u ng=50 as=89.1p ad=89.1p ps=558u pd=558u   $ 52 times, 1.25 mA
+
+* sink replica
+* A quarter of a sink at its own density, with four of its emitter resistors in series.
+xqref replica replica EREF GND npn13G2 Nx=1
+xrr1 EREF ER1 GND rsil w=1u l=5u
+xrr2 ER1 ER2 GND rsil w=1u l=5u
+xrr3 ER2 ER3 GND rsil w=1u l=5u
+xrr4 ER3 GND GND rsil w=1u l=5u
+xrsb replica SB GND rppd w=2u l=2u
 xcsb SB GND cap_cmim w=20u l=20u
 .ends buffer

@@ -4,10 +4,12 @@
 
 * bias reference
 * Four reference diodes share IREF, so every rectifier device runs at a quarter of it.
-xqref1 IREF IREF GND GND npn13G2 Nx=1
-xqref2 IREF IREF GND GND npn13G2 Nx=1
-xqref3 IREF IREF GND GND npn13G2 Nx=1
-xqref4 IREF IREF GND GND npn13G2 Nx=1
+* Their emitter resistor drops what the pairs' resistors drop, so the pairs keep 25 uA.
+xqref1 IREF IREF REMITREF GND npn13G2 Nx=1
+xqref2 IREF IREF REMITREF GND npn13G2 Nx=1
+xqref3 IREF IREF REMITREF GND npn13G2 Nx=1
+xqref4 IREF IREF REMITREF GND npn13G2 Nx=1
+xrref REMITREF GND GND rppd w=4u l=2u        $ 150 ohm, half the pair's emitter resistor at twice its current
 xrvb IREF VB GND rppd w=1u l=1.6u           $ 0.5 kohm filter
 xcvb VB GND cap_cmim w=16u l=16u            $ 0.4 pF, 0.2 ns to recover from a strong code
 
@@ -17,8 +19,13 @@ xccn INN BN cap_cmim w=6.5u l=6.5u
 * A strong tone pulls each base down by its rectified base current, and the feed must restore it within 1 ns.
 xrbp VB BP GND rppd w=0.5u l=3.6u           $ 2 kohm feed
 xrbn VB BN GND rppd w=0.5u l=3.6u
-xqp RECT BP GND GND npn13G2 Nx=1            $ 25 uA
-xqn RECT BN GND GND npn13G2 Nx=1
+xqp RECT BP EMIT GND npn13G2 Nx=1           $ 25 uA
+xqn RECT BN EMIT GND npn13G2 Nx=1
+* An undegenerated pair draws mA under a strong tone and heats by several kelvin (5 ns thermal
+* time constant at Nx=1), so the following null read high for tens of ns. The shared
+* emitter resistor holds the average current below about 0.3 mA a device.
+xremit EMIT GND GND rppd w=2u l=2u          $ 300 ohm, costs 30% of the small-signal reading
+xcemit EMIT GND cap_cmim w=8u l=8u          $ 100 fF, grounds the 70 GHz ripple
 xrrect VCC RECT GND rppd w=1u l=35u         $ 9.2 kohm, 0.46 V drop, keeps the pair below 1.6 V at fast_cold
 xcrect RECT GND cap_cmim w=3.5u l=3.5u      $ 20 fF, removes the 70 GHz ripple
 
@@ -31,8 +38,10 @@ xcrp RBP GND cap_cmim w=6.5u l=6.5u
 xcrn RBN GND cap_cmim w=6.5u l=6.5u
 xrrbp VB RBP GND rppd w=0.5u l=3.6u
 xrrbn VB RBN GND rppd w=0.5u l=3.6u
-xqrp BASE RBP GND GND npn13G2 Nx=1
-xqrn BASE RBN GND GND npn13G2 Nx=1
+xqrp BASE RBP REMIT GND npn13G2 Nx=1
+xqrn BASE RBN REMIT GND npn13G2 Nx=1
+xrremit REMIT GND GND rppd w=2u l=2u
+xcremit REMIT GND cap_cmim w=8u l=8u
 xrbase VCC BASE GND rppd w=1u l=35u
 xcbase BASE GND cap_cmim w=3.5u l=3.5u
 xqclamp_base VCC VCC BASE GND npn13G2 Nx=1  $ matches the clamp's load on RECT
@@ -43,8 +52,8 @@ xqclamp_base VCC VCC BASE GND npn13G2 Nx=1  $ matches the clamp's load on RECT
 xqa CA RECT TAIL GND npn13G2 Nx=1
 xqb CB BASE TAIL GND npn13G2 Nx=1
 xrtail TAIL GND GND rppd w=1u l=20.5u       $ 5.4 kohm, 0.1 mA
-xrca VCC CA GND rppd w=1u l=19u             $ 5 kohm, 0.25 V full-scale reading
-xrcb VCC CB GND rppd w=1u l=19u
+xrca VCC CA GND rppd w=1u l=24.6u           $ 6.5 kohm, 0.3 V full-scale reading, restores the gain the emitter resistor costs
+xrcb VCC CB GND rppd w=1u l=24.6u
 
 * zero-signal level
 * The midpoint of the two collectors stays at the balanced level whatever the tone.

@@ -13,12 +13,12 @@ xcfeed FEED GND cap_cmim w=40u l=40u ; 2.4 pF, T1 cold end to AC ground
 
 * PTAT cell
 xqa IREF IREF GND GND npn13G2 Nx=1 ; Nx=1, 0.1 mA/Nx, gm/IC 31.7/V, reference diode
-xqb ptat IREF widlar GND npn13G2 Nx=10 ; Nx=10 against Nx=1, ln(13) of delta VBE
-xrw widlar GND GND rppd w=1u l=3.2u ; 900 ohm, about 75 uA with a 0.7 power law in T
+xqb ptat IREF widlar GND npn13G2 Nx=10 ; Nx=10 against Nx=1 at a quarter of the reference, ln(40) of delta VBE
+xrw widlar GND GND rhigh w=1u l=2.6u ; 3.8 kohm, 25 uA, rhigh because its -2300 ppm/K cancels its wcs corner at slow_hot
 
 * PMOS mirror
-xp0 ptat ptat VCC VCC sg13_hv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u ; hv device because it spans the 1.8 V supply
-xp1 replica ptat VCC VCC sg13_hv_pmos w=135u l=0.5u ng=27 as=45.9p ad=45.9p ps=288u pd=288u ; 6.75 times xp0, 0.5 mA into the replica
+xp0 ptat ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; hv device because it spans the 1.8 V supply
+xp1 replica ptat VCC VCC sg13_hv_pmos w=105u l=0.5u ng=21 as=35.7p ad=35.7p ps=224u pd=224u ; 21 times xp0, 0.5 mA into the replica
 
 * Q1 replica and base feed
 xqr replica rbase remit GND npn13G2 Nx=1 ; Nx=1, 0.55 mA/Nx, same density as Q1, one tenth of its current

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from measure.spice_data import DataError, band, print_figure, read_wrdata
+from measure.spice_data import DataError, band, read_wrdata, report
 
 REFERENCE_OHM = 50.0
 BAND_HZ = (26e9, 43e9)
@@ -87,17 +87,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         network = single_ended(args.folder)
         network.write_touchstone(str(Path(args.folder) / "oshbeam"))
-        frequency, s = mixed_mode(network)
-        results = figures(frequency, s)
-    except DataError as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print_figure(name, value)
-    return 0
+        return figures(*mixed_mode(network))
+
+    return report("sparam", compute)
 
 
 if __name__ == "__main__":

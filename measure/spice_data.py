@@ -1,6 +1,7 @@
 """Readers for ngspice wrdata files."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -67,3 +68,19 @@ def print_figure(name, value, digits=4):
     if not math.isfinite(value):
         raise DataError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}")
+
+
+def report(bench, compute):
+    """Print the figures that `compute` returns; 1 with a message when its data is bad."""
+    try:
+        results = compute()
+        lines = []
+        for name, value in results.items():
+            if not math.isfinite(value):
+                raise DataError(f"{name} is not finite")
+            lines.append(f"{name} = {value:.4g}")
+    except DataError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

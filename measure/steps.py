@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice_data import DataError, print_figure
+from measure.spice_data import DataError, report
 
 MAXIMUM = 12
 WEIGHTS = [sign * magnitude for sign in (1, -1) for magnitude in range(1, MAXIMUM + 1)]
@@ -75,14 +75,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    try:
-        results = figures(read_codes(Path(args.folder) / "steps.txt"))
-    except DataError as error:
-        print(f"steps: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print_figure(name, value)
-    return 0
+    return report("steps", lambda: figures(read_codes(Path(args.folder) / "steps.txt")))
 
 
 if __name__ == "__main__":

@@ -8,18 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice_data import DataError, print_figure, read_wrdata
+from measure.spice_data import DataError, read_wrdata, report
 
 TONE_HZ = 35e9
 
 
-def phasor(time, wave, frequency=TONE_HZ, periods=10):
-    """Complex amplitude of `frequency` in the last whole `periods` of a waveform."""
+def phasor(time, wave, frequency=TONE_HZ, periods=10, end=None):
+    """Complex amplitude of `frequency` in the last whole `periods` before `end`."""
     period = 1.0 / frequency
-    start = time[-1] - periods * period
-    if start < time[0] - 1e-15:
-        raise DataError(f"waveform shorter than {periods} periods")
-    mask = time >= start
+    end = time[-1] if end is None else end
+    start = end - periods * period
+    if start < time[0] - 1e-15 or end > time[-1] + 1e-15:
+        raise DataError(f"waveform shorter than {periods} periods before {end:.4g} s")
+    mask = (time >= start) & (time <= end)
     if mask.sum() < 8 * periods:
         raise DataError("too few points a period for the fit")
     phase = 2 * np.pi * frequency * time[mask]
@@ -48,11 +49,30 @@ def available_dbm(path, periods=10):
     return 10 * math.log10(abs(phasor(time, source, periods=periods)) ** 2 / 400 / 1e-3)
 
 
-def receive(folder):
+def receive(folder, periods=10):
+    """Gain of both signs from one run whose sign bits switch part-way.
+
+    The file holds the output pair, the source EMF and the sign drive. The
+    positive sign is fitted just before the drive crosses half its swing, the
+    negative sign at the end of the run.
+    """
+    path = Path(folder) / "recv.txt"
+    time, (output, source, sign) = read_wrdata(path, 3, complex_values=False)
+    swing = sign.max() - sign.min()
+    if swing <= 0:
+        raise DataError(f"{path}: the sign drive never switches")
+    # the positive window ends at the last point before the drive crosses half its swing
+    switch = time[max(np.argmax(sign > sign.min() + swing / 2) - 1, 0)]
     gains = {}
-    for sign in ("pos", "neg"):
-        gains[sign], _ = transducer_gain_db(Path(folder) / f"recv_{sign}.txt")
-    return {"gain_db": min(gains.values()), "gain_pos_db": gains["pos"], "gain_neg_db": gains["neg"]}
+    for name, end in (("pos", switch), ("neg", time[-1])):
+        out = phasor(time, output, periods=periods, end=end)
+        src = phasor(time, source, periods=periods, end=end)
+        if abs(src) == 0:
+            raise DataError(f"{path}: no source tone")
+        gains[name] = (10 * math.log10(2 * abs(out) ** 2 / abs(src) ** 2), out / src)
+    flipped = gains["neg"][1] / gains["pos"][1]
+    return {"gain_db": min(gains["pos"][0], gains["neg"][0]), "gain_pos_db": gains["pos"][0],
+            "gain_neg_db": gains["neg"][0], "sign_phase_deg": abs(math.degrees(np.angle(flipped)))}
 
 
 def compression(folder, count):
@@ -85,19 +105,15 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--levels", type=int, default=0, help="compression runs")
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         if args.kind == "receive":
-            results = receive(args.folder)
-        else:
-            if args.levels < 3:
-                raise DataError("compression needs --levels of 3 or more")
-            results = compression(args.folder, args.levels)
-    except DataError as error:
-        print(f"{args.kind}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print_figure(name, value)
-    return 0
+            return receive(args.folder)
+        if args.levels < 3:
+            raise DataError("compression needs --levels of 3 or more")
+        return compression(args.folder, args.levels)
+
+    return report(args.kind, compute)
 
 
 if __name__ == "__main__":

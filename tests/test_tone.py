@@ -46,12 +46,37 @@ def test_sign_shows_in_the_phase(tmp_path):
     assert ratio.real == pytest.approx(-2, rel=1e-6)
 
 
+def write_receive(path, positive, negative, switch=1.2e-9, stop=2.6e-9):
+    """One run whose sign drive rises at `switch`, the output amplitude changing with it."""
+    time = np.arange(0, stop, STEP)
+    source = sine(0.1)(time)
+    output = np.where(time < switch, sine(positive)(time), sine(-negative)(time))
+    drive = np.where(time < switch, 0.0, 1.2)
+    rows = [f"{t:.6e} {o:.9e} {t:.6e} {s:.9e} {t:.6e} {d:.3f}\n"
+            for t, o, s, d in zip(time, output, source, drive)]
+    path.write_text("".join(rows))
+    return path
+
+
 @pytest.mark.parametrize("levels", [(0.4, 0.3), (0.3, 0.4)])
 def test_receive_takes_the_lower_sign(tmp_path, levels):
-    write(tmp_path / "recv_pos.txt", sine(levels[0]), sine(0.1))
-    write(tmp_path / "recv_neg.txt", sine(-levels[1]), sine(0.1))
+    write_receive(tmp_path / "recv.txt", *levels)
     result = tone.receive(tmp_path)
     assert result["gain_db"] == pytest.approx(10 * math.log10(2 * 9), abs=1e-4)
+    assert result["gain_pos_db"] == pytest.approx(10 * math.log10(2 * (levels[0] / 0.1) ** 2), abs=1e-4)
+    assert result["sign_phase_deg"] == pytest.approx(180, abs=1e-3)
+
+
+def test_receive_sees_a_sign_that_does_not_flip(tmp_path):
+    write_receive(tmp_path / "recv.txt", 0.3, -0.3)
+    assert tone.receive(tmp_path)["sign_phase_deg"] == pytest.approx(0, abs=1e-3)
+
+
+def test_receive_without_a_sign_change_fails(tmp_path):
+    path = write_receive(tmp_path / "recv.txt", 0.3, 0.3, switch=5e-9)
+    with pytest.raises(DataError, match="never switches"):
+        tone.receive(tmp_path)
+    assert path.exists()
 
 
 def test_compression_point(tmp_path):
@@ -82,8 +107,9 @@ def test_short_waveform_fails(tmp_path):
 
 
 def test_garbled_and_missing_files_fail(tmp_path):
-    path = write(tmp_path / "recv_pos.txt", sine(0.1), sine(0.1))
+    path = write_receive(tmp_path / "recv.txt", 0.3, 0.3)
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(DataError):
-        tone.transducer_gain_db(path)
+        tone.receive(tmp_path)
+    assert tone.main(["receive", str(tmp_path)]) == 1
     assert tone.main(["receive", str(tmp_path / "nothing")]) == 1

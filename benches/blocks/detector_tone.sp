@@ -2,16 +2,17 @@ Detector readings under the self-test tone
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 
-* code sequence, 4 ns a code after 6 ns at zero
-* zero, +1, +2, +3, +6, +3-2, +3-2-1, +6-3-2-1, -3+2+1, -6+3+2+1
-ven0 en0_drive 0 pwl(0 0 6n 0 6.05n {vdd_lv} 10n {vdd_lv} 10.05n 0 26n 0 26.05n {vdd_lv})
-ven1 en1_drive 0 pwl(0 0 10n 0 10.05n {vdd_lv} 14n {vdd_lv} 14.05n 0 22n 0 22.05n {vdd_lv})
-ven2 en2_drive 0 pwl(0 0 14n 0 14.05n {vdd_lv} 18n {vdd_lv} 18.05n 0 22n 0 22.05n {vdd_lv})
-ven3 en3_drive 0 pwl(0 0 18n 0 18.05n {vdd_lv} 22n {vdd_lv} 22.05n 0 30n 0 30.05n {vdd_lv} 34n {vdd_lv} 34.05n 0 38n 0 38.05n {vdd_lv})
-vsgn0 sgn0_drive 0 pwl(0 0 26n 0 26.05n {vdd_lv} 34n {vdd_lv} 34.05n 0)
-vsgn1 sgn1_drive 0 pwl(0 0 22n 0 22.05n {vdd_lv} 34n {vdd_lv} 34.05n 0)
-vsgn2 sgn2_drive 0 pwl(0 0 30n 0 30.05n {vdd_lv} 38n {vdd_lv} 38.05n 0)
-vsgn3 sgn3_drive 0 pwl(0 0 38n 0 38.05n {vdd_lv})
+* self-test code sequence, 20 ns a code
+* zero (from 0 to 26 ns), +1, zero, +1, +2, +3, +6, +3-2, +3-2-1, +6-3-2-1, -3+2+1, -6+3+2+1
+* Unit 1's sign is already negative in +3-2, as in the real sequence.
+ven0 en0_drive 0 pwl(0 0 26n 0 26.05n {vdd_lv} 46n {vdd_lv} 46.05n 0 66n 0 66.05n {vdd_lv} 86n {vdd_lv} 86.05n 0 166n 0 166.05n {vdd_lv})
+vsgn0 sgn0_drive 0 pwl(0 0 146n 0 146.05n {vdd_lv} 206n {vdd_lv} 206.05n 0)
+ven1 en1_drive 0 pwl(0 0 86n 0 86.05n {vdd_lv} 106n {vdd_lv} 106.05n 0 146n 0 146.05n {vdd_lv})
+vsgn1 sgn1_drive 0 pwl(0 0 146n 0 146.05n {vdd_lv} 206n {vdd_lv} 206.05n 0)
+ven2 en2_drive 0 pwl(0 0 106n 0 106.05n {vdd_lv} 126n {vdd_lv} 126.05n 0 146n 0 146.05n {vdd_lv})
+vsgn2 sgn2_drive 0 pwl(0 0 186n 0 186.05n {vdd_lv} 226n {vdd_lv} 226.05n 0)
+ven3 en3_drive 0 pwl(0 0 126n 0 126.05n {vdd_lv} 146n {vdd_lv} 146.05n 0 186n 0 186.05n {vdd_lv} 206n {vdd_lv} 206.05n 0 226n 0 226.05n {vdd_lv})
+vsgn3 sgn3_drive 0 pwl(0 0 226n 0 226.05n {vdd_lv})
 ren0 en0_drive en0 100
 ren1 en1_drive en1 100
 ren2 en2_drive en2 100
@@ -37,21 +38,24 @@ rtone tone_source tone 50
 
 * RFIN and the outputs are left open, as on a DC tester
 
-.option method=gear warn=1
-.save v(xdut.det) v(xdut.t3_sp) v(xdut.t3_sn) v(xdut.col) v(xdut.xlna.emit) v(vcc)
-+ v(xdut.xdetector.rect) v(xdut.xdetector.tail) v(xdut.xdetector.ca) v(xdut.xdetector.cb)
+* Trapezoidal integration with a 2 ps step is within about 1 dB at 35 GHz and
+* several times faster than gear at 1 ps, which the 246 ns run needs.
+.option method=trap warn=1
+.save v(xdut.det) v(xdut.det_ref) v(xdut.t3_sp) v(xdut.t3_sn) v(xdut.col) v(xdut.xlna.emit) v(vcc)
++ v(xdut.xdetector.rect) v(xdut.xdetector.base) v(xdut.xdetector.tail) v(xdut.xdetector.ca) v(xdut.xdetector.cb)
++ v(xdut.xdetector.xqp.t) v(xdut.xdetector.xqrp.t)
 + v(xdut.xbuffer.ep) v(xdut.xbuffer.en) i(vcc)
 
 .control
-tran 2p 42n 0 2p
+tran 2p 246n 0 2p
 
-* read each code over its last nanosecond
+* read each code over the last nanosecond of its dwell
 let secondary = v(xdut.t3_sp) - v(xdut.t3_sn)
-set labels = ( zero p1 p2 p3 p6 p3m2 p3m2m1 p6m3m2m1 m3p2p1 m6p3p2p1 )
+set labels = ( zero p1 zero_again p1_again p2 p3 p6 p3m2 p3m2m1 p6m3m2m1 m3p2p1 m6p3p2p1 )
 let code = 0
 let null_max = 0
 foreach label $labels
-  let stop = 6n + 4n*code
+  let stop = 26n + 20n*code
   let start = stop - 1n
   meas tran level avg v(xdut.det) from=$&start to=$&stop
   meas tran secondary_max max secondary from=$&start to=$&stop
@@ -66,34 +70,51 @@ foreach label $labels
   let secondary_mv = 500*(secondary_max - secondary_min)
   echo "reading_{$label}_mv = $&reading_mv"
   echo "secondary_{$label}_mv = $&secondary_mv"
-  if code ge 6
-    let null_max = max(null_max, abs(reading_mv))
+  if code = 2
+    let null_max = abs(reading_mv)
   end
-  if code = 7
-    set null_p6_level = $&level
+  if code ge 8
+    let null_max = max(null_max, abs(reading_mv))
   end
   let code = code + 1
 end
 let unit_one_mv = 1000*($zero_level - $one_level)
 let null_ratio = null_max / unit_one_mv
 echo "zero_level_v = $zero_level"
+echo "null_max_mv = $&null_max"
 echo "null_ratio = $&null_ratio"
 
 * output range over the run
-meas tran out_min_v min v(xdut.det) from=2n to=42n
-meas tran out_max_v max v(xdut.det) from=2n to=42n
+meas tran out_min_v min v(xdut.det) from=2n to=246n
+meas tran out_max_v max v(xdut.det) from=2n to=246n
 
-* settle after zero to +1 and after +6 to +3-2
-* The band is 5% of the unit-1 reading, the margin that the quarter threshold needs.
+* settle after zero to +1 within 5% of the unit-1 reading
 let t = time
 let band = 0.05*unit_one_mv/1000
-let miss = (t gt 6n) * (t lt 10n) * (abs(v(xdut.det) - $one_level) gt band)
-let settle_one_ns = 1e9*(vecmax(miss*t) - 6n)
-meas tran step_level avg v(xdut.det) from=25n to=26n
-let miss = (t gt 22n) * (t lt 26n) * (abs(v(xdut.det) - step_level) gt band)
-let settle_down_ns = 1e9*(vecmax(miss*t) - 22n)
+let miss = (t gt 26n) * (t lt 46n) * (abs(v(xdut.det) - $one_level) gt band)
+let settle_one_ns = 1e9*(vecmax(miss*t) - 26n)
 echo "settle_one_ns = $&settle_one_ns"
-echo "settle_down_ns = $&settle_down_ns"
+
+* recover into each null within half the quarter threshold
+* A null that never leaves the band reports zero.
+let band = 0.125*unit_one_mv/1000
+let miss = (t gt 146n) * (t lt 166n) * (abs(v(xdut.det) - $zero_level) gt band)
+let recover_p3m2m1_ns = 1e9*max(vecmax(miss*t) - 146n, 0)
+let miss = (t gt 166n) * (t lt 186n) * (abs(v(xdut.det) - $zero_level) gt band)
+let recover_p6m3m2m1_ns = 1e9*max(vecmax(miss*t) - 166n, 0)
+let miss = (t gt 186n) * (t lt 206n) * (abs(v(xdut.det) - $zero_level) gt band)
+let recover_m3p2p1_ns = 1e9*max(vecmax(miss*t) - 186n, 0)
+let miss = (t gt 206n) * (t lt 226n) * (abs(v(xdut.det) - $zero_level) gt band)
+let recover_m6p3p2p1_ns = 1e9*max(vecmax(miss*t) - 206n, 0)
+let miss = (t gt 226n) * (t lt 246n) * (abs(v(xdut.det) - $zero_level) gt band)
+let recover_last_ns = 1e9*max(vecmax(miss*t) - 226n, 0)
+echo "recover_ns = $&recover_p3m2m1_ns $&recover_p6m3m2m1_ns $&recover_m3p2p1_ns $&recover_m6p3p2p1_ns"
+
+* rectifier temperature rise
+let heat_rectifier = vecmax(v(xdut.xdetector.xqp.t))
+let heat_replica = vecmax(v(xdut.xdetector.xqrp.t))
+echo "heat_rectifier_k = $&heat_rectifier"
+echo "heat_replica_k = $&heat_replica"
 
 * largest collector-emitter voltage under the tone
 let vce_q1 = vecmax(v(xdut.col) - v(xdut.xlna.emit))
@@ -108,7 +129,7 @@ echo "vce_buffer_v = $&vce_buffer"
 echo "vce_max_v = $&vce_max_v"
 
 * report the supply current
-meas tran supply_ma avg i(vcc) from=5n to=6n
+meas tran supply_ma avg i(vcc) from=25n to=26n
 let supply_ma = -1000*supply_ma
 echo "supply_ma = $&supply_ma"
 .endc

@@ -42,7 +42,7 @@ meas tran difference find v(inp_src) at=$&flip_time
 let offset_mv = (difference - 0.5) * 1000 - 0.025
 echo "offset_mv = $&offset_mv"
 
-* Find the largest voltage across each thin-oxide device after the first autozero
+* Find the largest voltage across each thin-oxide device once the supplies have settled
 let window = time ge 20n
 let ground = 0 * time
 let vlv_xp_diode = vecmax(window * (max(v(xdut.bias_p), v(vdd_lv)) - min(v(xdut.bias_p), v(vdd_lv))))

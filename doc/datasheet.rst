@@ -1,0 +1,141 @@
+oshbeam datasheet
+=================
+
+oshbeam is one receive element of a Cartesian phased array between 26 and
+43 GHz on IHP SG13G2. The signal runs from the antenna pad through a
+common-emitter HBT stage with inductive degeneration, a differential cascode,
+a VGA of Gm units weighted 1, 2, 3 and 6 with a sign bit each, and a 50 ohm
+emitter-follower buffer. Every coupling is a loosely coupled transformer with
+both windings resonant near mid-band, and the couplings are staggered so that
+each lifts the band edges that the stage before it loses. A signed weight w
+from -12 to +12 scales the output by w/12.
+
+Every figure below is from the schematic with estimated wire loads, simulated
+in ngspice with the kit's corner models. The run that made each table is named
+above it. No layout has been extracted yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - in
+     - RF, 50 ohm
+     - antenna pad, 35 fF
+   * - TONE
+     - in
+     - RF, 0 dBm from 50 ohm
+     - 35 GHz test tone, terminated on chip in 50 ohm
+   * - OUTP, OUTN
+     - out
+     - RF, 2 x 50 ohm
+     - weighted output, differential, DC blocked
+   * - VCC
+     - supply
+     - 1.8 V (1.71 to 1.89 V)
+     - HBT chain
+   * - VDD_LV
+     - supply
+     - 1.2 V (1.08 to 1.32 V)
+     - comparator, sampler, drivers and logic
+   * - GND
+     - supply
+     - 0 V
+     -
+   * - IREF_LNA1, IREF_LNA2, IREF_VGA, IREF_BUF, IREF_DET, IREF_CMP
+     - in
+     - 100 uA each, from VCC into the pin
+     - bias references
+   * - W_EN[3:0], W_SGN[3:0]
+     - in
+     - 1.2 V CMOS
+     - mission-mode weight of units 1, 2, 3 and 6; W_SGN high is negative
+   * - TEST, CLK, RST_N
+     - in
+     - 1.2 V CMOS
+     - starts the self-test, its clock (10 to 200 MHz), reset
+   * - SO, DONE
+     - out
+     - 1.2 V CMOS
+     - serial results and pass, end of test
+
+Weight
+------
+
+A unit is enabled by its W_EN bit and takes the sign of its W_SGN bit. The
+magnitude w is the sum of the enabled units' weights, so every w from 0 to 12
+has a code. The benches use these codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - w
+     - Units on
+   * - 1, 2, 3
+     - 1; 2; 3
+   * - 4, 5
+     - 3 and 1; 3 and 2
+   * - 6 to 9
+     - 6; 6 and 1; 6 and 2; 6 and 3
+   * - 10, 11, 12
+     - 6, 3 and 1; 6, 3 and 2; all
+
+A disabled unit's signal current is dumped into VCC, while its input pair stays
+biased, so the load on the transformers does not change with the code.
+
+Self-test
+---------
+
+With TEST high the logic takes the weight and closes the tone switch, and the
+sequence below runs with each code held for four clock cycles. The detector
+reading of a code is the zero-code output less its output, and the threshold
+is the zero reading plus a quarter of the held unit-1 reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Code
+     - Action
+     - Expected
+   * - 1
+     - zero
+     - autozero the comparator, sample V0
+     -
+   * - 2
+     - +1
+     - sample V1, share with 3C at V0 to form the threshold
+     -
+   * - 3
+     - zero
+     - compare
+     - below
+   * - 4 to 7
+     - +1, +2, +3, +6 alone
+     - compare
+     - above
+   * - 8
+     - +3 -2, unit 1 off with its sign negative
+     - compare
+     - above
+   * - 9 to 12
+     - +3-2-1, +6-3-2-1, -3+2+1, -6+3+2+1
+     - compare
+     - below
+   * - 13
+     -
+     - shift out ten results and PASS on SO, raise DONE
+     -
+
+Step 8 catches a unit 1 whose enable is stuck on: the healthy array leaves one
+unit and reads above, while the stuck unit cancels it. DONE rises 60 clock
+cycles after reset is released. The clock may run from 10 MHz, the slowest
+clock of a low-frequency tester, to 200 MHz. At 10 MHz the threshold is held
+for about 4 us, which the sampler's thick-oxide switches hold within 0.25 mV
+at 125 C (the droop bench).
