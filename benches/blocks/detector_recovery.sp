@@ -4,8 +4,8 @@ vcc vcc 0 {vdd}
 iref_det vcc iref_det 100u
 
 * tone on the secondary, amplitude per side set by the code level
-* The levels are three times what the chain delivers at fast_cold for unit 1 and unit 6,
-* so the recovery keeps its margin if the chain gain rises.
+* The levels are about 2.5 times what the chain delivers at fast_cold for unit 1 and
+* unit 6, so the recovery keeps its margin if the chain gain rises.
 .param unit=34m strong=200m
 vamplitude amplitude 0 pwl(0 0 6n 0 6.05n {unit} 26n {unit} 26.05n 0 46n 0 46.05n {strong} 66n {strong} 66.05n {unit}
 + 86n {unit} 86.05n 0 146n 0 146.05n {strong} 166n {strong} 166.05n 0)

@@ -38,8 +38,9 @@ rtone tone_source tone 50
 
 * RFIN and the outputs are left open, as on a DC tester
 
-* Trapezoidal integration with a 2 ps step is within about 1 dB at 35 GHz and
-* several times faster than gear at 1 ps, which the 246 ns run needs.
+* Trapezoidal integration with a 2 ps step is within about 1 dB at 35 GHz.
+* The 246 ns run still takes about 25 CPU minutes at typical and more than 30 at
+* fast_cold, so the bench needs a time limit above the default 30 minutes.
 .option method=trap warn=1
 .save v(xdut.det) v(xdut.det_ref) v(xdut.t3_sp) v(xdut.t3_sn) v(xdut.col) v(xdut.xlna.emit) v(vcc)
 + v(xdut.xdetector.rect) v(xdut.xdetector.base) v(xdut.xdetector.tail) v(xdut.xdetector.ca) v(xdut.xdetector.cb)
@@ -98,16 +99,14 @@ echo "settle_one_ns = $&settle_one_ns"
 * recover into each null within half the quarter threshold
 * A null that never leaves the band reports zero.
 let band = 0.125*unit_one_mv/1000
-let miss = (t gt 146n) * (t lt 166n) * (abs(v(xdut.det) - $zero_level) gt band)
-let recover_p3m2m1_ns = 1e9*max(vecmax(miss*t) - 146n, 0)
 let miss = (t gt 166n) * (t lt 186n) * (abs(v(xdut.det) - $zero_level) gt band)
-let recover_p6m3m2m1_ns = 1e9*max(vecmax(miss*t) - 166n, 0)
+let recover_p3m2m1_ns = 1e9*max(vecmax(miss*t) - 166n, 0)
 let miss = (t gt 186n) * (t lt 206n) * (abs(v(xdut.det) - $zero_level) gt band)
-let recover_m3p2p1_ns = 1e9*max(vecmax(miss*t) - 186n, 0)
+let recover_p6m3m2m1_ns = 1e9*max(vecmax(miss*t) - 186n, 0)
 let miss = (t gt 206n) * (t lt 226n) * (abs(v(xdut.det) - $zero_level) gt band)
-let recover_m6p3p2p1_ns = 1e9*max(vecmax(miss*t) - 206n, 0)
+let recover_m3p2p1_ns = 1e9*max(vecmax(miss*t) - 206n, 0)
 let miss = (t gt 226n) * (t lt 246n) * (abs(v(xdut.det) - $zero_level) gt band)
-let recover_last_ns = 1e9*max(vecmax(miss*t) - 226n, 0)
+let recover_m6p3p2p1_ns = 1e9*max(vecmax(miss*t) - 226n, 0)
 echo "recover_ns = $&recover_p3m2m1_ns $&recover_p6m3m2m1_ns $&recover_m3p2p1_ns $&recover_m6p3p2p1_ns"
 
 * rectifier temperature rise
