@@ -11,6 +11,8 @@ rloadn outn 0 50
 
 * Both signs in one run: the sign bits rise at 1.2 ns, as a new weight would.
 * A second operating point after altering the sign sources does not converge.
+* The steering driver's level shifters take over 1 ns to switch at slow_hot, so
+* the run goes on 3.8 ns past the weight change.
 .param switch=1.2n
 vsign sign_drive 0 pwl(0 0 {switch} 0 {switch+50p} {vdd_lv})
 rsign0 sign_drive sgn0 100
@@ -22,7 +24,7 @@ rsign3 sign_drive sgn3 100
 * 35 GHz tone by several dB through the high-Q windings.
 .option warn=1 method=trap
 .control
-tran 0.5p 2.6n 0 0.5p
+tran 0.5p 5n 0 0.5p
 .include $ROOT/build/probes/receive.sp
 linearize v(outp) v(outn) v(src) v(sign_drive)
 wrdata recv.txt v(outp)-v(outn) v(src) v(sign_drive)

@@ -175,6 +175,13 @@ A second operating point in the receive bench
    bits now switch within one transient, as a new weight would, and both
    signs are fitted from it.
 
+Slow weight change at slow_hot
+   The first single-run receive bench ended 1.4 ns after the sign bits
+   switched. At slow_hot the steering driver's level shifters, with 1.08 V of
+   gate drive on their thick-oxide nmos, had not finished, and the negative
+   sign read 4.3 dB in the CI run of commit 92b1212. The run now goes on
+   3.8 ns past the change, and both signs read 15.9 dB there.
+
 Gear integration damps the tone
    At a 2 ps step gear integration lost 6 dB of a 35 GHz tone through the
    chain against a 0.5 ps reference; trapezoidal integration lost 1.1 dB. The

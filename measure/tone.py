@@ -75,13 +75,25 @@ def receive(folder, periods=10):
             "gain_neg_db": gains["neg"][0], "sign_phase_deg": abs(math.degrees(np.angle(flipped)))}
 
 
-def compression(folder, count):
-    """Input 1 dB compression point from runs at rising source power."""
+def compression(folder, count, dwell):
+    """Input 1 dB compression point from one run whose source steps up every `dwell`.
+
+    Each level is fitted over the last periods of its own dwell.
+    """
+    path = Path(folder) / "comp.txt"
+    time, (output, source) = read_wrdata(path, 2, complex_values=False)
+    if time[-1] < count * dwell * (1 - 1e-6):
+        raise DataError(f"{path}: run ends before level {count}")
     levels = []
     for index in range(count):
-        path = Path(folder) / f"comp_{index}.txt"
-        gain, _ = transducer_gain_db(path)
-        levels.append((available_dbm(path), gain))
+        # stop a tenth of a period short of the next step
+        end = (index + 1) * dwell - 0.1 / TONE_HZ
+        out = phasor(time, output, end=min(end, time[-1]))
+        src = phasor(time, source, end=min(end, time[-1]))
+        if abs(src) == 0:
+            raise DataError(f"{path}: no source tone at level {index}")
+        levels.append((10 * math.log10(abs(src) ** 2 / 400 / 1e-3),
+                       10 * math.log10(2 * abs(out) ** 2 / abs(src) ** 2)))
     levels.sort()
     power = np.array([level for level, _ in levels])
     gain = np.array([value for _, value in levels])
@@ -103,15 +115,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["receive", "compression"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--levels", type=int, default=0, help="compression runs")
+    parser.add_argument("--levels", type=int, default=0, help="compression levels")
+    parser.add_argument("--dwell", type=float, default=0.0, help="seconds a compression level")
     args = parser.parse_args(argv)
 
     def compute():
         if args.kind == "receive":
             return receive(args.folder)
-        if args.levels < 3:
-            raise DataError("compression needs --levels of 3 or more")
-        return compression(args.folder, args.levels)
+        if args.levels < 3 or args.dwell <= 0:
+            raise DataError("compression needs --levels of 3 or more and a --dwell")
+        return compression(args.folder, args.levels, args.dwell)
 
     return report(args.kind, compute)
 

@@ -79,25 +79,46 @@ def test_receive_without_a_sign_change_fails(tmp_path):
     assert path.exists()
 
 
+DWELL = 0.5e-9
+
+
+def write_steps(path, powers, gain_at):
+    """One run whose source steps through `powers` (dBm), each for DWELL."""
+    time = np.arange(0, DWELL * len(powers), STEP)
+    index = np.minimum((time // DWELL).astype(int), len(powers) - 1)
+    emf = np.sqrt(400 * 1e-3 * 10 ** (np.array(powers)[index] / 10))
+    gain = np.array([gain_at(power) for power in powers])[index]
+    carrier = np.cos(2 * np.pi * tone.TONE_HZ * time)
+    output = emf * np.sqrt(10 ** (gain / 10) / 2) * carrier
+    rows = [f"{t:.6e} {o:.9e} {t:.6e} {s:.9e}\n" for t, o, s in zip(time, output, emf * carrier)]
+    path.write_text("".join(rows))
+
+
 def test_compression_point(tmp_path):
     # a gain of 10 dB that falls by 1 dB per 10 dB of input above -30 dBm
     powers = [-50, -40, -30, -20, -10, 0]
-    for index, power in enumerate(powers):
-        drop = max(0, power + 30) / 10
-        emf = math.sqrt(400 * 1e-3 * 10 ** (power / 10))
-        amplitude = emf * math.sqrt(10 ** ((10 - drop) / 10) / 2)
-        write(tmp_path / f"comp_{index}.txt", sine(amplitude), sine(emf))
-    result = tone.compression(tmp_path, len(powers))
+    write_steps(tmp_path / "comp.txt", powers, lambda power: 10 - max(0, power + 30) / 10)
+    result = tone.compression(tmp_path, len(powers), DWELL)
     assert result["ip1db_dbm"] == pytest.approx(-20, abs=0.01)
     assert result["small_signal_gain_db"] == pytest.approx(10, abs=1e-3)
 
 
+def test_compression_point_halves_with_a_steeper_fall(tmp_path):
+    powers = [-50, -40, -30, -20, -10, 0]
+    write_steps(tmp_path / "comp.txt", powers, lambda power: 10 - max(0, power + 30) / 5)
+    assert tone.compression(tmp_path, len(powers), DWELL)["ip1db_dbm"] == pytest.approx(-25, abs=0.01)
+
+
 def test_no_compression_fails(tmp_path):
-    for index, power in enumerate([-50, -40, -30]):
-        emf = math.sqrt(400 * 1e-3 * 10 ** (power / 10))
-        write(tmp_path / f"comp_{index}.txt", sine(emf), sine(emf))
+    write_steps(tmp_path / "comp.txt", [-50, -40, -30], lambda power: 10)
     with pytest.raises(DataError, match="did not compress"):
-        tone.compression(tmp_path, 3)
+        tone.compression(tmp_path, 3, DWELL)
+
+
+def test_run_shorter_than_its_levels_fails(tmp_path):
+    write_steps(tmp_path / "comp.txt", [-50, -40, -30], lambda power: 10)
+    with pytest.raises(DataError, match="ends before"):
+        tone.compression(tmp_path, 4, DWELL)
 
 
 def test_short_waveform_fails(tmp_path):
