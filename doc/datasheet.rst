@@ -139,3 +139,125 @@ cycles after reset is released. The clock may run from 10 MHz, the slowest
 clock of a low-frequency tester, to 200 MHz. At 10 MHz the threshold is held
 for about 4 us, which the sampler's thick-oxide switches hold within 0.25 mV
 at 125 C (the droop bench).
+
+Performance
+-----------
+
+The table gives the figures at maximum magnitude (w = +12 and -12) from the
+``signoff run`` of commit 92b1212 in ``.ci/run`` on a clean clone, on the
+schematic. The receive and compression figures come from ``signoff sim`` runs
+of the benches as committed in f5b5fa2, whose circuits equal those of 92b1212.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - S21, 26 to 43 GHz, least (dB)
+     - at least 10
+     - 19.36
+     - 16.76
+     - 15.04
+     - 22.32
+     - 21.70
+   * - S21 at 35 GHz (dB)
+     -
+     - 20.94
+     - 18.29
+     - 15.97
+     - 24.10
+     - 23.08
+   * - S21 ripple, 26 to 43 GHz (dB)
+     -
+     - 3.21
+     - 2.57
+     - 1.30
+     - 3.62
+     - 2.87
+   * - S11, largest in band (dB)
+     - at most -7
+     - -11.53
+     - -12.78
+     - -10.75
+     - -8.78
+     - -10.46
+   * - Noise figure, largest in band (dB)
+     - at most 6.5
+     - 3.35
+     - 3.41
+     - 6.03
+     - 2.10
+     - 3.68
+   * - Stability factor mu, 1 to 100 GHz, least
+     - at least 1
+     - 1.087
+     - 1.116
+     - 1.130
+     - 1.056
+     - 1.066
+   * - Gain step error, w = 2 to 12 (dB)
+     - at most 1
+     - 0.21
+     - 0.27
+     - 0.34
+     - 0.11
+     - 0.17
+   * - Gain step error, w = 1 (dB)
+     - at most 2
+     - 0.23
+     - 0.30
+     - 0.37
+     - 0.12
+     - 0.19
+   * - Phase spread across magnitudes (degrees)
+     - at most 6 (stretch)
+     - 0.39
+     - 0.20
+     - 1.64
+     - 0.37
+     - 0.34
+   * - Transient gain, -40 dBm at 35 GHz, lower sign (dB)
+     - at least 10
+     - 20.92
+     - 18.25
+     - 15.94
+     - 24.04
+     - 23.06
+   * - Largest npn13G2 Vce in the receive run (V)
+     - at most 1.6
+     - 1.373
+     - 1.374
+     - 1.207
+     - 1.557
+     - 1.456
+   * - Supply current from VCC (mA)
+     -
+     - 34.3
+     - 21.5
+     - 40.1
+     - 32.0
+     - 61.7
+   * - Hold droop over 4 us, 10 MHz clock (mV)
+     - at most 0.25
+     - 0.031
+     - 0.029
+     - 0.031
+     - 0.015
+     - 0.016
+
+Supply power at typical is 61.9 mW against 70 mW (power bench). Over 20
+fixed-seed mismatch samples at typical the gain step error is at most 0.38 dB.
+IP1dB at typical is -24.6 dBm (stretch limit -30 dBm). Every stage's current
+follows absolute temperature from its reference, which holds gm when hot, so
+the chain draws 61.7 mA at fast_hot.
+
+.. image:: plots/sparam.png
+.. image:: plots/noise.png
+.. image:: plots/steps.png
+
+The plots are from the same CI run, typical corner.

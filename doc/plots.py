@@ -34,7 +34,7 @@ def plot_sparam(folder, output, label):
     axis.set_ylim(-40, 45)
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title(f"S-parameters at maximum magnitude, {label}")
+    axis.set_title(f"S-parameters, w = 12 ({label})", fontsize=9)
     axis.grid(alpha=0.4)
     axis.legend(fontsize=8, loc="lower center")
     figure.tight_layout()
@@ -49,7 +49,7 @@ def plot_noise(folder, output, label):
     axis.axhline(6.5, color="k", lw=0.8, ls="--")
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Noise figure (dB)")
-    axis.set_title(f"Noise figure, 50 ohm source at 290 K, {label}")
+    axis.set_title(f"Noise figure, 290 K source ({label})", fontsize=9)
     axis.grid(alpha=0.4)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
@@ -60,13 +60,14 @@ def plot_steps(folder, output, label):
     gains = steps.read_codes(Path(folder) / "steps.txt")
     magnitudes = np.arange(1, steps.MAXIMUM + 1)
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for sign, marker in ((1, "o"), (-1, "s")):
+    for sign, marker, size in ((1, "o", 10), (-1, "s", 5)):
         relative = [20 * np.log10(abs(gains[sign * w] / gains[sign * steps.MAXIMUM])) for w in magnitudes]
-        axis.plot(magnitudes, relative, marker, label="positive" if sign > 0 else "negative")
+        axis.plot(magnitudes, relative, marker, markersize=size, markerfacecolor="none",
+                  label="positive" if sign > 0 else "negative")
     axis.plot(magnitudes, 20 * np.log10(magnitudes / steps.MAXIMUM), "k-", lw=0.8, label="20log10(w/12)")
     axis.set_xlabel("Weight magnitude w")
     axis.set_ylabel("Gain relative to w = 12 (dB)")
-    axis.set_title(f"Gain steps at 35 GHz, {label}")
+    axis.set_title(f"Gain steps at 35 GHz ({label})", fontsize=9)
     axis.grid(alpha=0.4)
     axis.legend(fontsize=8)
     figure.tight_layout()

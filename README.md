@@ -24,7 +24,29 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 
 ## Results
 
-RESULTS_TABLE
+The figures below are on the schematic with estimated wire loads, at maximum
+magnitude, from the `signoff run` of commit 92b1212 in `.ci/run` on a clean
+clone (the receive and compression figures from `signoff sim` of the benches as
+committed in f5b5fa2, with the same circuits). No layout is extracted yet.
+The datasheet (doc/datasheet.rst) gives more figures and the curves.
+
+| Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| S21, 26 to 43 GHz, least (dB) | at least 10 | 19.36 | 16.76 | 15.04 | 22.32 | 21.70 |
+| S11, largest in band (dB) | at most -7 | -11.53 | -12.78 | -10.75 | -8.78 | -10.46 |
+| Noise figure, largest in band (dB) | at most 6.5 | 3.35 | 3.41 | 6.03 | 2.10 | 3.68 |
+| Stability factor mu, 1 to 100 GHz | at least 1 | 1.087 | 1.116 | 1.130 | 1.056 | 1.066 |
+| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.21 | 0.27 | 0.34 | 0.11 | 0.17 |
+| Gain step error, w = 1 (dB) | at most 2 | 0.23 | 0.30 | 0.37 | 0.12 | 0.19 |
+| Transient gain at 35 GHz, both signs (dB) | at least 10 | 20.92 | 18.25 | 15.94 | 24.04 | 23.06 |
+| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.373 | 1.374 | 1.207 | 1.557 | 1.456 |
+SELFTEST_ROWS
+
+Supply power at typical is 61.9 mW (limit 70 mW). Over 20 fixed-seed mismatch
+samples at typical the gain step error is at most 0.38 dB. IP1dB at typical is
+-24.6 dBm (stretch limit -30 dBm), and the phase spread across magnitudes is at
+most 1.64 degrees (stretch limit 6). Rows not met or not built yet are listed
+in `signoff/pending`.
 
 ## Set-up
 
