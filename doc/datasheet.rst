@@ -261,3 +261,82 @@ the chain draws 61.7 mA at fast_hot.
 .. image:: plots/steps.png
 
 The plots are from the same CI run, typical corner.
+
+Self-test results
+-----------------
+
+From the same CI run of 92b1212, whole circuit on transistors with the logic
+co-simulated, the tone at 0 dBm, RFIN and the outputs open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - pass
+     - 1
+     - 0
+     - 0
+     - not measured
+     - 1
+   * - unit-1 reading (mV)
+     - 32.7
+     - 9.1
+     - 1.8
+     - not measured
+     - 35.6
+   * - largest null over unit-1 reading
+     - 0.017
+     - 0.022
+     - 0.086
+     - not measured
+     - 0.020
+   * - DONE (ns)
+     - 312.6
+     - 312.6
+     - 312.6
+     - not measured
+     - 312.6
+
+At slow_cold and slow_hot every reading is right (the nulls stay within
+0.2 mV), but the comparator decides "above" on every step at 1.08 V. The
+fast_cold run had not finished after 95 minutes. Both are open items.
+
+Verification run times
+----------------------
+
+CPU time of one bench at one corner, from the runs named above (ngspice on
+one thread, the machine shared with other runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at one corner
+   * - sparam
+     - 7 s
+   * - noise
+     - 14 s
+   * - steps (24 codes in one process)
+     - 20 to 37 s
+   * - power
+     - 7 s
+   * - receive (5 ns, both signs)
+     - 107 s at slow_hot
+   * - compression (11 levels in one run)
+     - about 4 min at typical
+   * - droop
+     - 2 s
+   * - rtlcheck (Icarus)
+     - 1 s
+   * - selftest (320 ns)
+     - 62 min at typical, about 75 min at slow_cold, slow_hot and fast_hot, over 95 min at fast_cold
+
+The self-test exceeds its budget of 13 minutes a corner by about five times,
+because every time step evaluates 148 npn13G2, about 300 PSP devices and the
+kit's resistor models at a 2 ps step. The bench stops at 85 minutes so that CI
+stays inside its limit, and a corner that needs longer is pending.
