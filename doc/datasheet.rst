@@ -281,30 +281,31 @@ co-simulated, the tone at 0 dBm, RFIN and the outputs open.
      - 1
      - 0
      - 0
-     - not measured
+     - 1
      - 1
    * - unit-1 reading (mV)
      - 32.7
      - 9.1
      - 1.8
-     - not measured
+     - 145.2
      - 35.6
    * - largest null over unit-1 reading
      - 0.017
      - 0.022
      - 0.086
-     - not measured
+     - 0.209
      - 0.020
    * - DONE (ns)
      - 312.6
      - 312.6
      - 312.6
-     - not measured
+     - 312.6
      - 312.6
 
 At slow_cold and slow_hot every reading is right (the nulls stay within
-0.2 mV), but the comparator decides "above" on every step at 1.08 V. The
-fast_cold run had not finished after 95 minutes. Both are open items.
+0.2 mV), but the comparator decides "above" on every step at 1.08 V, which is
+an open item. At fast_cold the nulls read up to 0.209 of the unit-1 reading,
+because the rectifiers also detect the tone's common mode on T3's secondary.
 
 Verification run times
 ----------------------
@@ -334,7 +335,7 @@ one thread, the machine shared with other runs).
    * - rtlcheck (Icarus)
      - 1 s
    * - selftest (320 ns)
-     - 62 min at typical, about 75 min at slow_cold, slow_hot and fast_hot, over 95 min at fast_cold
+     - 64 min at typical, 75 to 78 min at slow_cold, slow_hot and fast_hot, 96 min at fast_cold (wall time, five corners at once)
 
 The self-test exceeds its budget of 13 minutes a corner by about five times,
 because every time step evaluates 148 npn13G2, about 300 PSP devices and the
