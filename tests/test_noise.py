@@ -43,7 +43,7 @@ def test_matched_pad_at_290_kelvin(tmp_path):
 def test_worst_in_band_point_wins(tmp_path, order, capsys):
     rows = [(26e9, order[0]), (35e9, 2e-19), (43e9, order[1]), (50e9, 9e-18)]
     (tmp_path / "noise_in.txt").write_text("".join(f"{f:.6e} {v:.6e}\n" for f, v in rows))
-    shutil.copy(CASES / "noise_35g.raw", tmp_path / "noise_35g.raw")
+    shutil.copy(CASES / "noise_35g_ascii.txt", tmp_path / "noise_35g.raw")
     assert noise.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     expected = 10 * math.log10(1 + 4e-19 / REFERENCE)
