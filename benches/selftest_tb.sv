@@ -3,11 +3,12 @@
 
 module selftest_tb;
 
-    localparam int DWELL = 4;
-    localparam real PERIOD = 5.0;
+    localparam int DWELL = 3;
+    localparam real PERIOD = 2.25;
     localparam real V0 = 0.5;
     localparam real UNIT_READING = 0.010;
-    localparam int DONE_CYCLES = 12 * DWELL + 12;
+    // IDLE, twelve steps, and the cycle in which the last decision lands
+    localparam int DONE_CYCLES = 1 + 12 * DWELL + 2;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -69,8 +70,8 @@ module selftest_tb;
         end
     endtask
 
-    // Run one self-test and collect the serial word
-    task automatic run_selftest(output logic [10:0] word, output int cycles);
+    // Run one self-test, then read PASS with DONE, the ten results and PASS again
+    task automatic run_selftest(output logic [11:0] word, output int cycles);
         int count;
         rst_n = 1'b0;
         test = 1'b0;
@@ -79,28 +80,35 @@ module selftest_tb;
         #(PERIOD / 4);
         rst_n = 1'b1;
         count = 0;
-        word = '0;
+        word = 'x;
         while (!done && count < 200) begin
             @(posedge clk);
             count++;
             #0.1;
-            if (count > DONE_CYCLES - 11 && count < DONE_CYCLES)
-                word[count - DONE_CYCLES + 10] = so;
         end
-        word[10] = so;
         cycles = count;
+        word[0] = so;
+        for (int i = 1; i < 12; i++) begin
+            @(posedge clk);
+            #0.1;
+            word[i] = so;
+            if (!done)
+                word[i] = 1'bx;
+        end
     endtask
 
+    // Result bits are numbered from the first compare (zero code) to the last (+6 alone)
     task automatic scenario(string name, logic expect_pass, logic [9:0] expect_bits);
-        logic [10:0] word;
+        logic [11:0] word;
         int cycles;
         $display("scenario: %s", name);
         run_selftest(word, cycles);
-        $display("  DONE after %0d cycles, results %b, PASS %b", cycles, word[9:0], word[10]);
+        $display("  DONE after %0d cycles, PASS %b, results %b, then %b", cycles, word[0], word[10:1], word[11]);
         check({name, ": DONE cycle"}, cycles == DONE_CYCLES);
-        check({name, ": no unknown on SO"}, !$isunknown(word));
-        check({name, ": result bits"}, word[9:0] == expect_bits);
-        check({name, ": PASS"}, word[10] == expect_pass);
+        check({name, ": no unknown on SO, DONE held"}, !$isunknown(word));
+        check({name, ": PASS with DONE"}, word[0] == expect_pass);
+        check({name, ": result bits after DONE"}, word[10:1] == expect_bits);
+        check({name, ": PASS after the results"}, word[11] == expect_pass);
         en_stuck_1 = '0;
         en_stuck_0 = '0;
         sgn_stuck_1 = '0;
@@ -133,13 +141,13 @@ module selftest_tb;
         // Healthy array, then planted faults
         scenario("healthy array", 1'b1, 10'b11_1111_1111);
         en_stuck_1 = 4'b0001;
-        scenario("unit 1 stuck on", 1'b0, 10'b11_1101_1101);
+        scenario("unit 1 stuck on", 1'b0, 10'b11_1001_1111);
         en_stuck_0 = 4'b1000;
-        scenario("unit 6 dead", 1'b0, 10'b01_0110_1111);
+        scenario("unit 6 dead", 1'b0, 10'b01_1110_1011);
         sgn_stuck_0 = 4'b0010;
-        scenario("unit 2 sign stuck positive", 1'b0, 10'b11_0011_1111);
+        scenario("unit 2 sign stuck positive", 1'b0, 10'b11_1111_1001);
         sgn_stuck_1 = 4'b0100;
-        scenario("unit 3 sign stuck negative", 1'b0, 10'b01_1011_1111);
+        scenario("unit 3 sign stuck negative", 1'b0, 10'b11_1110_1101);
 
         // Back to mission mode
         test = 1'b0;

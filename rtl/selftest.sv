@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module selftest #(
-    parameter int DWELL = 4    // at least 3
+    parameter int DWELL = 3    // at least 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,15 +25,14 @@ module selftest #(
     localparam int STEPS = 12;
     localparam int FIRST_COMPARE = 3;
     localparam int RESULTS = STEPS - FIRST_COMPARE + 1;
-    localparam int SHIFT_BITS = RESULTS + 1;
-    localparam int COUNT_BITS = (DWELL > 2) ? $clog2(DWELL) : 2;
+    localparam int COUNT_BITS = $clog2(DWELL);
 
-    typedef enum logic [1:0] {IDLE, RUN, SHIFT, FINISHED} phase_t;
+    typedef enum logic [1:0] {IDLE, RUN, LAND, FINISHED} phase_t;
 
     phase_t phase;
     logic [3:0] step;
     logic [COUNT_BITS-1:0] count;
-    logic [3:0] bit_index;
+    logic [3:0] report_index;
     logic [RESULTS-1:0] results;
     logic [3:0] slot;
     logic last_cycle;
@@ -47,7 +46,9 @@ module selftest #(
 
     assign last_cycle = (count == COUNT_BITS'(DWELL - 1));
 
-    // Code table, unit bits {6, 3, 2, 1}
+    // Code table, unit bits {6, 3, 2, 1}, sign bit set for negative
+    // Weak codes come first, because a strong code heats the detector's rectifiers
+    // and the drift must not reach a null.
     always_comb begin
         code_en = 4'b0000;
         code_sgn = 4'b0000;
@@ -55,16 +56,16 @@ module selftest #(
         if (phase == RUN) begin
             case (step)
                 4'd2:  code_en = 4'b0001;
-                4'd4:  begin code_en = 4'b0001; expect_above = 1'b1; end
-                4'd5:  begin code_en = 4'b0010; expect_above = 1'b1; end
-                4'd6:  begin code_en = 4'b0100; expect_above = 1'b1; end
-                4'd7:  begin code_en = 4'b1000; expect_above = 1'b1; end
+                4'd4:  begin code_en = 4'b0111; code_sgn = 4'b0011; end
+                4'd5:  begin code_en = 4'b1111; code_sgn = 4'b0111; end
+                4'd6:  begin code_en = 4'b0111; code_sgn = 4'b0100; end
+                4'd7:  begin code_en = 4'b1111; code_sgn = 4'b1000; end
                 // Unit 1 is off with its sign set, so a unit 1 stuck on cancels the residue
                 4'd8:  begin code_en = 4'b0110; code_sgn = 4'b0011; expect_above = 1'b1; end
-                4'd9:  begin code_en = 4'b0111; code_sgn = 4'b0011; end
-                4'd10: begin code_en = 4'b1111; code_sgn = 4'b0111; end
-                4'd11: begin code_en = 4'b0111; code_sgn = 4'b0100; end
-                4'd12: begin code_en = 4'b1111; code_sgn = 4'b1000; end
+                4'd9:  begin code_en = 4'b0001; expect_above = 1'b1; end
+                4'd10: begin code_en = 4'b0010; expect_above = 1'b1; end
+                4'd11: begin code_en = 4'b0100; expect_above = 1'b1; end
+                4'd12: begin code_en = 4'b1000; expect_above = 1'b1; end
                 default: ;
             endcase
         end
@@ -72,30 +73,29 @@ module selftest #(
 
     // Sampler and comparator phases
     // Outside a run the sampler tracks and the comparator autozeroes, so the hold capacitors start settled.
-    // Within step 1 the zero switch opens first, then autozero ends a cycle before the code changes,
-    // which gives the comparator's delayed output storage time to open on a still detector.
-    // The unit-1 switch likewise opens a cycle before the code changes.
+    // In step 1 the zero switch opens after one cycle and autozero ends a cycle before the code
+    // changes, so the comparator's delayed output storage opens on a still detector.
+    // The unit-1 switch opens a cycle before step 2 ends, and sharing starts a cycle after it.
     assign idle = (phase == IDLE);
 
     always_comb begin
         track_zero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(DWELL - 2)));
         autozero_d = idle || ((phase == RUN) && (step == 4'd1) && !last_cycle);
         track_one_d = idle || ((phase == RUN) && ((step == 4'd1) || (step == 4'd2 && !last_cycle)));
-        // Share one cycle into step 3, so it never overlaps the unit-1 switch
-        share_d = ((phase == RUN) && ((step > 4'd3) || (step == 4'd3 && count != 0)))
-                  || (phase == SHIFT) || (phase == FINISHED);
-        latch_d = (phase == RUN) && (step >= 4'd3) && last_cycle;
+        share_d = ((phase == RUN) && (step >= 4'(FIRST_COMPARE))) || (phase == LAND) || (phase == FINISHED);
+        latch_d = (phase == RUN) && (step >= 4'(FIRST_COMPARE)) && last_cycle;
     end
 
-    // Serial results, first compare first, then PASS
+    // Serial output after the run
+    // PASS comes first, with DONE, then the ten results, first compare first, then PASS again.
     always_comb begin
+        done_d = (phase == FINISHED);
         so_d = 1'b0;
-        done_d = 1'b0;
-        if (phase == SHIFT)
-            so_d = (bit_index < 4'(RESULTS)) ? results[bit_index] : &results;
         if (phase == FINISHED) begin
-            so_d = &results;
-            done_d = 1'b1;
+            if (report_index >= 4'd1 && report_index <= 4'(RESULTS))
+                so_d = results[report_index - 4'd1];
+            else
+                so_d = &results;
         end
     end
 
@@ -105,12 +105,12 @@ module selftest #(
             phase <= IDLE;
             step <= 4'd1;
             count <= '0;
-            bit_index <= '0;
+            report_index <= '0;
         end else if (!test) begin
             phase <= IDLE;
             step <= 4'd1;
             count <= '0;
-            bit_index <= '0;
+            report_index <= '0;
         end else begin
             case (phase)
                 IDLE: phase <= RUN;
@@ -118,17 +118,16 @@ module selftest #(
                     count <= last_cycle ? '0 : count + 1'b1;
                     if (last_cycle) begin
                         if (step == 4'(STEPS))
-                            phase <= SHIFT;
+                            phase <= LAND;
                         else
                             step <= step + 4'd1;
                     end
                 end
-                SHIFT: begin
-                    // The last decision lands one cycle into SHIFT, long before it is shifted out
-                    if (bit_index == 4'(SHIFT_BITS - 2))
-                        phase <= FINISHED;
-                    else
-                        bit_index <= bit_index + 4'd1;
+                // The last decision is registered at the end of this cycle
+                LAND: phase <= FINISHED;
+                FINISHED: begin
+                    if (report_index <= 4'(RESULTS))
+                        report_index <= report_index + 4'd1;
                 end
                 default: ;
             endcase

@@ -11,11 +11,11 @@ vlv vdd_lv 0 {vdd_lv}
 * References, 100 uA from VCC into each pin
 iref_cmp vcc iref_cmp 100u
 
-* Clock 200 MHz and reset, 50 ohm drivers with 50 ps edges
-* d_cosim drives nothing at the operating point, so reset is held long enough for the hold capacitors to charge
-vclk clk_drv 0 pulse(0 {vdd_lv} 2.5n 50p 50p 2.45n 5n)
+* Clock 444 MHz and reset, 50 ohm drivers with 50 ps edges
+* d_cosim drives nothing at the operating point, so reset is held until the hold capacitors have charged
+vclk clk_drv 0 pulse(0 {vdd_lv} 1.125n 50p 50p 1.075n 2.25n)
 rclk clk_drv clk_a 50
-vrst rst_drv 0 pwl(0 0 14n 0 14.05n {vdd_lv})
+vrst rst_drv 0 pwl(0 0 6.2n 0 6.25n {vdd_lv})
 rrst rst_drv rst_a 50
 vtest test_drv 0 {vdd_lv}
 rtest test_drv test_a 50
@@ -64,7 +64,7 @@ xcmp det thr autozero latch cmp_a vdd_lv 0 iref_cmp strongarm
 * It adds at most 1 pA to the hold leakage
 .option rshunt=1e12
 .option method=gear reltol=1e-4
-.tran 10p 320n 0 10p
+.tran 10p 97n 0 10p
 
 .control
 let v0 = 0.5
@@ -87,10 +87,10 @@ while step <= 12
   let reading_mv = (det_at - v0) * 1000
   echo "decision_$&step = $&bit"
   echo "reading_mv_$&step = $&reading_mv"
-  if step eq 4
+  if step eq 9
     let read_one = det_at - v0
   end
-  if step ge 9
+  if step ge 4 and step le 7
     let null_max = max(null_max, abs(det_at - v0))
   end
   let step = step + 1
@@ -99,17 +99,19 @@ let null_ratio = null_max / read_one
 echo "null_ratio = $&null_ratio"
 
 * Check pass and the time of DONE
+* PASS is on SO as DONE rises
 meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
-meas tran so_done find v(so) at=318n
-meas tran done_end find v(done) at=318n
+let read_time = done_time + 0.3e-9
+meas tran so_done find v(so) at=$&read_time
+meas tran done_end find v(done) at=96.9n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 
 * Find the largest voltage across each thin-oxide device of the comparator
 * The window starts after reset, because d_cosim leaves the switches open at the operating point
-let window = time ge 20n
+let window = time ge 8n
 let ground = 0 * time
 let vlv_xp_diode = vecmax(window * (max(v(xcmp.bias_p), v(vdd_lv)) - min(v(xcmp.bias_p), v(vdd_lv))))
 let vlv_xn_az_inp = vecmax(window * (max(max(max(v(xcmp.gate1p), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate1p), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground)))
