@@ -8,11 +8,19 @@ BENCHES = sparam noise steps receive power compression droop rtlcheck selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl rtlcheck probes test typical signoff records sizing clean
+.PHONY: all build deps rtl rtlcheck probes test typical signoff records sizing clean
 
 all: build
 
 build: rtl probes
+
+# Python packages that the measurement code and the tests import
+deps: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # Self-test logic for d_cosim
 rtl: build/rtl/selftest.vvp
@@ -36,15 +44,15 @@ build/probes/receive.sp: benches/receive.sp $(CELLS) measure/probes.py
 build/probes/selftest.sp: benches/selftest.sp $(CELLS) measure/probes.py
 	$(PYTHON) -m measure.probes $< $(CELLS) --thin-oxide --output $@ --save build/probes/selftest_save.sp
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Every bench at one corner, with the table of figures
-typical: build
+typical: build deps
 	$(SIGNOFF) sim signoff/oshbeam.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # Whole sign-off of every configuration
-signoff: build
+signoff: build deps
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -54,7 +62,7 @@ signoff: build
 CORNERS = typical,slow_cold,slow_hot,fast_cold,fast_hot
 RECORDS = compression
 
-records: build
+records: build deps
 	@mkdir -p doc/records build/records
 	@for bench in $(RECORDS); do \
 	  $(SIGNOFF) sim signoff/oshbeam.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) \

@@ -3,12 +3,12 @@ oshbeam self-test on a DC tester
 .include $ROOT/benches/dut.inc
 .include $ROOT/build/probes/selftest_save.sp
 
-* Clock 200 MHz and reset from 50 ohm drivers with 50 ps edges
-* Reset is held for 14 ns because d_cosim drives nothing at the operating point,
+* Clock 444 MHz and reset from 50 ohm drivers with 50 ps edges
+* Reset is held for 6.25 ns because d_cosim drives nothing at the operating point,
 * and the hold capacitors must charge before the sequence starts.
-vclk clk_drive 0 pulse(0 {vdd_lv} 2.5n 50p 50p 2.45n 5n)
+vclk clk_drive 0 pulse(0 {vdd_lv} 1.125n 50p 50p 1.075n 2.25n)
 rclk clk_drive clk_pin 50
-vrst rst_drive 0 pwl(0 0 14n 0 14.05n {vdd_lv})
+vrst rst_drive 0 pwl(0 0 6.2n 0 6.25n {vdd_lv})
 rrst rst_drive rst_pin 50
 vtest test_drive 0 {vdd_lv}
 rtest test_drive test_pin 50
@@ -41,10 +41,11 @@ rtone_src tone_src tone 50
 .ic v(xdut.xcomparator.q)=0 v(xdut.xcomparator.q_b)={vdd_lv}
 
 * Trapezoidal integration, because gear damps the 35 GHz tone by several dB at
-* the 2 ps step that keeps this run within its time.
-.option method=trap interp warn=1
+* the 2 ps step that keeps this run within its time. KLU saves about 13% here.
+.option method=trap interp warn=1 klu
 .save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
-.tran 2p 320n 0 2p
+* DONE rises at 93.45 ns, and every simulated ns costs about 20 s of CPU
+.tran 2p 94.2n 0 2p
 
 .control
 run
@@ -53,10 +54,11 @@ run
 meas tran v_zero find v(xdut.det) when v(track_zero)=0.6 fall=1
 meas tran v_one find v(xdut.det) when v(track_one)=0.6 fall=1
 let read_one = v_zero - v_one
-let read_one_mv = 1000 * read_one
-echo "reading_one_mv = $&read_one_mv"
+let reading_one_mv = 1000 * read_one
+echo "reading_one_mv = $&reading_one_mv"
 
 * Read each decision as the latch phase ends, steps 3 to 12
+* Step 3 is the zero code, 4 to 7 the nulls, 8 is +3-2, and 9 to 12 are the units alone.
 * The detector output falls as the tone grows, so a reading is V0 less the output.
 let null_max = 0
 let step = 3
@@ -70,20 +72,23 @@ while step le 12
   let reading = 1000 * (v_zero - level)
   echo "decision_$&step = $&bit"
   echo "reading_mv_$&step = $&reading"
-  if step ge 9
-    let null_max = max(null_max, abs(v_zero - level))
+  if step ge 4
+    if step le 7
+      let null_max = max(null_max, abs(v_zero - level))
+    end
   end
   let step = step + 1
 end
 let null_ratio = null_max / read_one
 echo "null_ratio = $&null_ratio"
 
-* Check pass and the time of DONE
+* Check PASS on SO as DONE rises, and DONE at the end
 meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
-meas tran so_end find v(so) at=319n
-meas tran done_end find v(done) at=319n
-let pass = (so_end gt 0.6) * (done_end gt 0.6)
+let read_time = done_time + 0.3e-9
+meas tran so_done find v(so) at=$&read_time
+meas tran done_end find v(done) at=94.1n
+let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 

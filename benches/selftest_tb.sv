@@ -28,7 +28,7 @@ module selftest_tb;
     logic [3:0] sgn_stuck_1 = '0;
     logic [3:0] sgn_stuck_0 = '0;
 
-    real reading, hold_zero, hold_one, threshold;
+    real reading_now, reading, hold_zero, hold_one, threshold;
     logic [15:0] outputs;
 
     selftest #(.DWELL(DWELL)) dut (.*);
@@ -44,7 +44,9 @@ module selftest_tb;
         return V0 + UNIT_READING * net * net;
     endfunction
 
-    always @* reading = detector((en | en_stuck_1) & ~en_stuck_0, (sgn | sgn_stuck_1) & ~sgn_stuck_0);
+    // The steering driver, detector and preamp delay a code by at least 1.5 ns
+    always @* reading_now = detector((en | en_stuck_1) & ~en_stuck_0, (sgn | sgn_stuck_1) & ~sgn_stuck_0);
+    always @(reading_now) reading <= #1.5 reading_now;
 
     // Sampler model
     always @(posedge clk) begin
@@ -54,10 +56,12 @@ module selftest_tb;
 
     always @(posedge share) threshold = hold_zero + (hold_one - hold_zero) / 4.0;
 
-    // Comparator model, decides on the rising latch phase and holds
+    // Comparator model, samples as the latch phase starts and decides 1 ns later
     always @(posedge latch) begin
-        #0.5;
-        cmp = (reading > threshold);
+        logic above;
+        above = (reading > threshold);
+        #1.0;
+        cmp = above;
     end
 
     task automatic check(string name, logic condition);

@@ -38,6 +38,7 @@ module selftest #(
     logic last_cycle;
     logic idle;
 
+    logic [3:0] code_step;
     logic [3:0] code_en, code_sgn;
     logic expect_above;
     logic track_zero_d, track_one_d, share_d, autozero_d, latch_d, so_d, done_d;
@@ -46,41 +47,48 @@ module selftest #(
 
     assign last_cycle = (count == COUNT_BITS'(DWELL - 1));
 
+    // Apply each code one cycle ahead, on the edge that starts the previous step's latch phase
+    // The latch samples at that edge, while a code takes at least 1.5 ns through the steering
+    // driver, the detector and the preamp, so every code settles for a whole step.
+    assign code_step = (phase == RUN && last_cycle) ? step + 4'd1 : step;
+
     // Code table, unit bits {6, 3, 2, 1}, sign bit set for negative
     // Weak codes come first, because a strong code heats the detector's rectifiers
     // and the drift must not reach a null.
     always_comb begin
         code_en = 4'b0000;
         code_sgn = 4'b0000;
-        expect_above = 1'b0;
         if (phase == RUN) begin
-            case (step)
+            case (code_step)
                 4'd2:  code_en = 4'b0001;
                 4'd4:  begin code_en = 4'b0111; code_sgn = 4'b0011; end
                 4'd5:  begin code_en = 4'b1111; code_sgn = 4'b0111; end
                 4'd6:  begin code_en = 4'b0111; code_sgn = 4'b0100; end
                 4'd7:  begin code_en = 4'b1111; code_sgn = 4'b1000; end
                 // Unit 1 is off with its sign set, so a unit 1 stuck on cancels the residue
-                4'd8:  begin code_en = 4'b0110; code_sgn = 4'b0011; expect_above = 1'b1; end
-                4'd9:  begin code_en = 4'b0001; expect_above = 1'b1; end
-                4'd10: begin code_en = 4'b0010; expect_above = 1'b1; end
-                4'd11: begin code_en = 4'b0100; expect_above = 1'b1; end
-                4'd12: begin code_en = 4'b1000; expect_above = 1'b1; end
+                4'd8:  begin code_en = 4'b0110; code_sgn = 4'b0011; end
+                4'd9:  code_en = 4'b0001;
+                4'd10: code_en = 4'b0010;
+                4'd11: code_en = 4'b0100;
+                4'd12: code_en = 4'b1000;
                 default: ;
             endcase
         end
     end
 
+    // Expected decisions, steps 8 to 12 read above
+    assign expect_above = (phase == RUN) && (step >= 4'd8);
+
     // Sampler and comparator phases
     // Outside a run the sampler tracks and the comparator autozeroes, so the hold capacitors start settled.
-    // In step 1 the zero switch opens after one cycle and autozero ends a cycle before the code
-    // changes, so the comparator's delayed output storage opens on a still detector.
-    // The unit-1 switch opens a cycle before step 2 ends, and sharing starts a cycle after it.
+    // The zero switch opens as step 1 starts and autozero ends a cycle later, a cycle before the
+    // +1 code arrives, so the comparator's delayed output storage opens on a still detector.
+    // The unit-1 switch opens as the +1 code leaves, and sharing starts a cycle after it.
     assign idle = (phase == IDLE);
 
     always_comb begin
-        track_zero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(DWELL - 2)));
-        autozero_d = idle || ((phase == RUN) && (step == 4'd1) && !last_cycle);
+        track_zero_d = idle;
+        autozero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(DWELL - 2)));
         track_one_d = idle || ((phase == RUN) && ((step == 4'd1) || (step == 4'd2 && !last_cycle)));
         share_d = ((phase == RUN) && (step >= 4'(FIRST_COMPARE))) || (phase == LAND) || (phase == FINISHED);
         latch_d = (phase == RUN) && (step >= 4'(FIRST_COMPARE)) && last_cycle;

@@ -15,18 +15,20 @@ xdetector inp inn out ref vcc 0 iref_det detector
 cload out 0 0.5p
 cref ref 0 0.5p
 
-.option method=gear warn=1
-.save v(inp) v(inn) v(xdetector.bp) v(xdetector.bn) v(out) v(ref) v(xdetector.rect) v(xdetector.base) v(xdetector.tail) v(xdetector.ca) v(xdetector.cb) i(vcc)
+.option method=trap warn=1
+.save v(inp) v(inn) v(xdetector.bp) v(xdetector.bn) v(out) v(ref) v(xdetector.rect) v(xdetector.base) v(xdetector.tail1) v(xdetector.ca) v(xdetector.cb)
++ v(xdetector.tail2) v(xdetector.da) v(xdetector.db) i(vcc)
 
 .control
 * find the operating point
 op
-print v(out) v(ref) v(xdetector.rect) v(xdetector.base) v(xdetector.tail) v(xdetector.ca) v(xdetector.cb)
+print v(out) v(ref) v(xdetector.rect) v(xdetector.base) v(xdetector.tail1) v(xdetector.ca) v(xdetector.cb)
+print v(xdetector.tail2) v(xdetector.da) v(xdetector.db)
 let supply_ua = -1e6*i(vcc) - 100
 echo "supply_ua = $&supply_ua"
 
 * sweep the tone per side
-foreach amplitude 0 0.5m 1m 2m 4m 8m 16m 32m 64m 128m 200m
+foreach amplitude 0 2m 3m 4m 5m 6m 8m 11m 16m 20m 32m 64m 128m
   alter vamplitude dc = $amplitude
   tran 2p 6n 0 2p
   meas tran level avg v(out) from=5n to=6n

@@ -37,13 +37,28 @@ alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d w
 abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
 + [en3 en2 en1 en0 sgn3 sgn2 sgn1 sgn0 tone_on track_zero track_one share autozero latch so done] dac_lv
 
+* Delay the code by 1 ns, as the steering driver and the detector do
+* The comparator latches on the edge that applies the next code, so an instant stand-in would be wrong.
+.subckt code_delay in out
+rdelay in out 1k
+cdelay out 0 1p
+.ends code_delay
+xdelay_en0 en0 en0_late code_delay
+xdelay_en1 en1 en1_late code_delay
+xdelay_en2 en2 en2_late code_delay
+xdelay_en3 en3 en3_late code_delay
+xdelay_sgn0 sgn0 sgn0_late code_delay
+xdelay_sgn1 sgn1 sgn1_late code_delay
+xdelay_sgn2 sgn2 sgn2_late code_delay
+xdelay_sgn3 sgn3 sgn3_late code_delay
+
 * Detector stand-in, reading grows with the square of the net weight, 5 kohm output
 * Smooth steps keep the operating point solvable
 .func on(x) {0.5 + 0.5*tanh(40*(x - 0.6))}
-bnet net 0 v = on(v(en0))*(1-2*on(v(sgn0))) + 2*on(v(en1))*(1-2*on(v(sgn1)))
-+ + 3*on(v(en2))*(1-2*on(v(sgn2))) + 6*on(v(en3))*(1-2*on(v(sgn3)))
+bnet net 0 v = on(v(en0_late))*(1-2*on(v(sgn0_late))) + 2*on(v(en1_late))*(1-2*on(v(sgn1_late)))
++ + 3*on(v(en2_late))*(1-2*on(v(sgn2_late))) + 6*on(v(en3_late))*(1-2*on(v(sgn3_late)))
 * Any code with a unit on reads a residue above the square law, which a null must still fall below
-bdet det_src 0 v = {v0} + {unit}*v(net)*v(net) + {residue}*min(1, on(v(en0)) + on(v(en1)) + on(v(en2)) + on(v(en3)))
+bdet det_src 0 v = {v0} + {unit}*v(net)*v(net) + {residue}*min(1, on(v(en0_late)) + on(v(en1_late)) + on(v(en2_late)) + on(v(en3_late)))
 rdet det_src det 5k
 
 * Tone switch, its input terminated and silent
@@ -68,25 +83,37 @@ xcmp det thr autozero latch cmp_a vdd_lv 0 iref_cmp strongarm
 
 .control
 let v0 = 0.5
-let unit = 0.01
-save det_src thr det cmp_a so done latch xsampler.one xcmp.q xcmp.q_b xcmp.bias_p vdd_lv xcmp.gate1p
-+ xcmp.az_gate_in xcmp.bias_in xcmp.gate1n xcmp.tail1 xcmp.out1n xcmp.out1p xcmp.gate2p
-+ xcmp.az_gate_out xcmp.gate2n xcmp.tail2 xcmp.out2n xcmp.out2p xcmp.gate3p xcmp.gate3n xcmp.tail3
-+ xcmp.out3n xcmp.out3p xcmp.latch_p xcmp.bias_latch xcmp.latch_n xcmp.tail_latch xcmp.clock
-+ xcmp.side_p xcmp.side_n xcmp.decide_n xcmp.decide_p
+save vlv#branch autozero cmp_a det det_src done latch share so thr track_one track_zero vdd_lv
++ xcmp.az_gate_in xcmp.az_gate_out xcmp.az_in xcmp.az_out xcmp.az_slow xcmp.bias_in xcmp.bias_latch
++ xcmp.bias_p xcmp.clock_b xcmp.clock_drive xcmp.decide_n xcmp.decide_p xcmp.gate1n xcmp.gate1p
++ xcmp.gate2n xcmp.gate2p xcmp.gate3n xcmp.gate3p xcmp.gate4n xcmp.gate4p xcmp.latch_lv xcmp.latch_n
++ xcmp.latch_p xcmp.out1n xcmp.out1p xcmp.out2n xcmp.out2p xcmp.out3n xcmp.out3p xcmp.out4n
++ xcmp.out4p xcmp.q xcmp.q_b xcmp.reset xcmp.set xcmp.side_n xcmp.side_p xcmp.tail1 xcmp.tail2
++ xcmp.tail3 xcmp.tail4 xcmp.tail_latch xcmp.xbuf_az.net1 xcmp.xbuf_az_out.net1 xcmp.xbuf_latch.net1
++ xcmp.xbuf_out.net1 xsampler.one_lv xsampler.one_lv_b xsampler.share_lv xsampler.share_lv_b
++ xsampler.xbuf_one.net1 xsampler.xbuf_share.net1 xsampler.xbuf_zero.net1 xsampler.zero_lv
++ xsampler.zero_lv_b
 run
 
-* Read each decision as the latch phase ends, steps 3 to 12
+* Read each decision and the decide nodes' split as the latch phase ends, steps 3 to 12
 let null_max = 0
+let decide_split_min_mv = 10000
 let step = 3
 while step <= 12
   let edge = step - 2
+  * a failed measure keeps its old value, so drop it first
+  unlet dec decide_p_end decide_n_end det_at
   meas tran dec find v(cmp_a) when v(latch)=0.6 fall=$&edge
+  meas tran decide_p_end find v(xcmp.decide_p) when v(latch)=0.6 fall=$&edge
+  meas tran decide_n_end find v(xcmp.decide_n) when v(latch)=0.6 fall=$&edge
   meas tran det_at find v(det_src) when v(latch)=0.6 rise=$&edge
   let bit = dec gt 0.6
   let reading_mv = (det_at - v0) * 1000
+  let split_mv = abs(decide_p_end - decide_n_end) * 1000
+  let decide_split_min_mv = min(decide_split_min_mv, split_mv)
   echo "decision_$&step = $&bit"
   echo "reading_mv_$&step = $&reading_mv"
+  echo "decide_split_mv_$&step = $&split_mv"
   if step eq 9
     let read_one = det_at - v0
   end
@@ -97,6 +124,7 @@ while step <= 12
 end
 let null_ratio = null_max / read_one
 echo "null_ratio = $&null_ratio"
+echo "decide_split_min_mv = $&decide_split_min_mv"
 
 * Check pass and the time of DONE
 * PASS is on SO as DONE rises
@@ -109,50 +137,118 @@ let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 
-* Find the largest voltage across each thin-oxide device of the comparator
+* Average the VDD_LV current of the sampler and comparator after reset
+meas tran lv_current avg i(vlv) from=8n to=93n
+let lv_current_ua = -lv_current * 1e6
+echo "lv_current_ua = $&lv_current_ua"
+
+* Find the largest voltage across each thin-oxide device, standard cells included
 * The window starts after reset, because d_cosim leaves the switches open at the operating point
 let window = time ge 8n
 let ground = 0 * time
+let vlv_xbuf_az_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_az.net1), v(autozero)), ground) - min(min(v(xcmp.xbuf_az.net1), v(autozero)), ground)))
+let vlv_xbuf_az_xn1 = vecmax(window * (max(max(v(xcmp.az_in), v(xcmp.xbuf_az.net1)), ground) - min(min(v(xcmp.az_in), v(xcmp.xbuf_az.net1)), ground)))
+let vlv_xbuf_az_xp1 = vecmax(window * (max(max(v(xcmp.az_in), v(xcmp.xbuf_az.net1)), v(vdd_lv)) - min(min(v(xcmp.az_in), v(xcmp.xbuf_az.net1)), v(vdd_lv))))
+let vlv_xbuf_az_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_az.net1), v(autozero)), v(vdd_lv)) - min(min(v(xcmp.xbuf_az.net1), v(autozero)), v(vdd_lv))))
+let vlv_xbuf_latch_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_latch.net1), v(latch)), ground) - min(min(v(xcmp.xbuf_latch.net1), v(latch)), ground)))
+let vlv_xbuf_latch_xn1 = vecmax(window * (max(max(v(xcmp.latch_lv), v(xcmp.xbuf_latch.net1)), ground) - min(min(v(xcmp.latch_lv), v(xcmp.xbuf_latch.net1)), ground)))
+let vlv_xbuf_latch_xp1 = vecmax(window * (max(max(v(xcmp.latch_lv), v(xcmp.xbuf_latch.net1)), v(vdd_lv)) - min(min(v(xcmp.latch_lv), v(xcmp.xbuf_latch.net1)), v(vdd_lv))))
+let vlv_xbuf_latch_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_latch.net1), v(latch)), v(vdd_lv)) - min(min(v(xcmp.xbuf_latch.net1), v(latch)), v(vdd_lv))))
+let vlv_xinv_clock_xn0 = vecmax(window * (max(max(v(xcmp.clock_drive), v(xcmp.latch_lv)), ground) - min(min(v(xcmp.clock_drive), v(xcmp.latch_lv)), ground)))
+let vlv_xinv_clock_xp0 = vecmax(window * (max(max(v(xcmp.clock_drive), v(xcmp.latch_lv)), v(vdd_lv)) - min(min(v(xcmp.clock_drive), v(xcmp.latch_lv)), v(vdd_lv))))
+let vlv_xbuf_az_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_az_out.net1), v(xcmp.az_slow)), ground) - min(min(v(xcmp.xbuf_az_out.net1), v(xcmp.az_slow)), ground)))
+let vlv_xbuf_az_out_xn1 = vecmax(window * (max(max(v(xcmp.az_out), v(xcmp.xbuf_az_out.net1)), ground) - min(min(v(xcmp.az_out), v(xcmp.xbuf_az_out.net1)), ground)))
+let vlv_xbuf_az_out_xp1 = vecmax(window * (max(max(v(xcmp.az_out), v(xcmp.xbuf_az_out.net1)), v(vdd_lv)) - min(min(v(xcmp.az_out), v(xcmp.xbuf_az_out.net1)), v(vdd_lv))))
+let vlv_xbuf_az_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_az_out.net1), v(xcmp.az_slow)), v(vdd_lv)) - min(min(v(xcmp.xbuf_az_out.net1), v(xcmp.az_slow)), v(vdd_lv))))
 let vlv_xp_diode = vecmax(window * (max(v(xcmp.bias_p), v(vdd_lv)) - min(v(xcmp.bias_p), v(vdd_lv))))
 let vlv_xn_az_inp = vecmax(window * (max(max(max(v(xcmp.gate1p), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate1p), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground)))
 let vlv_xn_az_inn = vecmax(window * (max(max(max(v(xcmp.gate1n), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate1n), v(xcmp.az_gate_in)), v(xcmp.bias_in)), ground)))
 let vlv_xp_tail1 = vecmax(window * (max(max(v(xcmp.tail1), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail1), v(xcmp.bias_p)), v(vdd_lv))))
-let vlv_xp_in1p = vecmax(window * (max(max(max(v(xcmp.out1n), v(xcmp.gate1p)), v(xcmp.tail1)), v(vdd_lv)) - min(min(min(v(xcmp.out1n), v(xcmp.gate1p)), v(xcmp.tail1)), v(vdd_lv))))
-let vlv_xp_in1n = vecmax(window * (max(max(max(v(xcmp.out1p), v(xcmp.gate1n)), v(xcmp.tail1)), v(vdd_lv)) - min(min(min(v(xcmp.out1p), v(xcmp.gate1n)), v(xcmp.tail1)), v(vdd_lv))))
+let vlv_xp_in1p = vecmax(window * (max(max(v(xcmp.out1n), v(xcmp.gate1p)), v(xcmp.tail1)) - min(min(v(xcmp.out1n), v(xcmp.gate1p)), v(xcmp.tail1))))
+let vlv_xp_in1n = vecmax(window * (max(max(v(xcmp.out1p), v(xcmp.gate1n)), v(xcmp.tail1)) - min(min(v(xcmp.out1p), v(xcmp.gate1n)), v(xcmp.tail1))))
 let vlv_xn_clamp1p = vecmax(window * (max(max(v(xcmp.out1p), v(xcmp.out1n)), ground) - min(min(v(xcmp.out1p), v(xcmp.out1n)), ground)))
 let vlv_xn_clamp1n = vecmax(window * (max(max(v(xcmp.out1n), v(xcmp.out1p)), ground) - min(min(v(xcmp.out1n), v(xcmp.out1p)), ground)))
 let vlv_xn_az1p = vecmax(window * (max(max(max(v(xcmp.gate2p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate2p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
 let vlv_xn_az1n = vecmax(window * (max(max(max(v(xcmp.gate2n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate2n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
 let vlv_xp_tail2 = vecmax(window * (max(max(v(xcmp.tail2), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail2), v(xcmp.bias_p)), v(vdd_lv))))
-let vlv_xp_in2p = vecmax(window * (max(max(max(v(xcmp.out2n), v(xcmp.gate2p)), v(xcmp.tail2)), v(vdd_lv)) - min(min(min(v(xcmp.out2n), v(xcmp.gate2p)), v(xcmp.tail2)), v(vdd_lv))))
-let vlv_xp_in2n = vecmax(window * (max(max(max(v(xcmp.out2p), v(xcmp.gate2n)), v(xcmp.tail2)), v(vdd_lv)) - min(min(min(v(xcmp.out2p), v(xcmp.gate2n)), v(xcmp.tail2)), v(vdd_lv))))
+let vlv_xp_in2p = vecmax(window * (max(max(v(xcmp.out2n), v(xcmp.gate2p)), v(xcmp.tail2)) - min(min(v(xcmp.out2n), v(xcmp.gate2p)), v(xcmp.tail2))))
+let vlv_xp_in2n = vecmax(window * (max(max(v(xcmp.out2p), v(xcmp.gate2n)), v(xcmp.tail2)) - min(min(v(xcmp.out2p), v(xcmp.gate2n)), v(xcmp.tail2))))
 let vlv_xn_clamp2p = vecmax(window * (max(max(v(xcmp.out2p), v(xcmp.out2n)), ground) - min(min(v(xcmp.out2p), v(xcmp.out2n)), ground)))
 let vlv_xn_clamp2n = vecmax(window * (max(max(v(xcmp.out2n), v(xcmp.out2p)), ground) - min(min(v(xcmp.out2n), v(xcmp.out2p)), ground)))
 let vlv_xn_az2p = vecmax(window * (max(max(max(v(xcmp.gate3p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate3p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
 let vlv_xn_az2n = vecmax(window * (max(max(max(v(xcmp.gate3n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate3n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
 let vlv_xp_tail3 = vecmax(window * (max(max(v(xcmp.tail3), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail3), v(xcmp.bias_p)), v(vdd_lv))))
-let vlv_xp_in3p = vecmax(window * (max(max(max(v(xcmp.out3n), v(xcmp.gate3p)), v(xcmp.tail3)), v(vdd_lv)) - min(min(min(v(xcmp.out3n), v(xcmp.gate3p)), v(xcmp.tail3)), v(vdd_lv))))
-let vlv_xp_in3n = vecmax(window * (max(max(max(v(xcmp.out3p), v(xcmp.gate3n)), v(xcmp.tail3)), v(vdd_lv)) - min(min(min(v(xcmp.out3p), v(xcmp.gate3n)), v(xcmp.tail3)), v(vdd_lv))))
-let vlv_xn_az3p = vecmax(window * (max(max(max(v(xcmp.latch_p), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground) - min(min(min(v(xcmp.latch_p), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground)))
-let vlv_xn_az3n = vecmax(window * (max(max(max(v(xcmp.latch_n), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground) - min(min(min(v(xcmp.latch_n), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground)))
-let vlv_xn_clock = vecmax(window * (max(max(v(xcmp.tail_latch), v(xcmp.clock)), ground) - min(min(v(xcmp.tail_latch), v(xcmp.clock)), ground)))
-let vlv_xn_inp = vecmax(window * (max(max(max(v(xcmp.side_p), v(xcmp.latch_p)), v(xcmp.tail_latch)), ground) - min(min(min(v(xcmp.side_p), v(xcmp.latch_p)), v(xcmp.tail_latch)), ground)))
-let vlv_xn_inn = vecmax(window * (max(max(max(v(xcmp.side_n), v(xcmp.latch_n)), v(xcmp.tail_latch)), ground) - min(min(min(v(xcmp.side_n), v(xcmp.latch_n)), v(xcmp.tail_latch)), ground)))
-let vlv_xn_crossp = vecmax(window * (max(max(max(v(xcmp.decide_n), v(xcmp.decide_p)), v(xcmp.side_p)), ground) - min(min(min(v(xcmp.decide_n), v(xcmp.decide_p)), v(xcmp.side_p)), ground)))
-let vlv_xn_crossn = vecmax(window * (max(max(max(v(xcmp.decide_p), v(xcmp.decide_n)), v(xcmp.side_n)), ground) - min(min(min(v(xcmp.decide_p), v(xcmp.decide_n)), v(xcmp.side_n)), ground)))
-let vlv_xp_crossp = vecmax(window * (max(max(v(xcmp.decide_n), v(xcmp.decide_p)), v(vdd_lv)) - min(min(v(xcmp.decide_n), v(xcmp.decide_p)), v(vdd_lv))))
-let vlv_xp_crossn = vecmax(window * (max(max(v(xcmp.decide_p), v(xcmp.decide_n)), v(vdd_lv)) - min(min(v(xcmp.decide_p), v(xcmp.decide_n)), v(vdd_lv))))
-let vlv_xp_pre1 = vecmax(window * (max(max(v(xcmp.decide_p), v(xcmp.clock)), v(vdd_lv)) - min(min(v(xcmp.decide_p), v(xcmp.clock)), v(vdd_lv))))
-let vlv_xp_pre2 = vecmax(window * (max(max(v(xcmp.decide_n), v(xcmp.clock)), v(vdd_lv)) - min(min(v(xcmp.decide_n), v(xcmp.clock)), v(vdd_lv))))
-let vlv_xp_equal = vecmax(window * (max(max(max(v(xcmp.decide_p), v(xcmp.clock)), v(xcmp.decide_n)), v(vdd_lv)) - min(min(min(v(xcmp.decide_p), v(xcmp.clock)), v(xcmp.decide_n)), v(vdd_lv))))
+let vlv_xp_in3p = vecmax(window * (max(max(v(xcmp.out3n), v(xcmp.gate3p)), v(xcmp.tail3)) - min(min(v(xcmp.out3n), v(xcmp.gate3p)), v(xcmp.tail3))))
+let vlv_xp_in3n = vecmax(window * (max(max(v(xcmp.out3p), v(xcmp.gate3n)), v(xcmp.tail3)) - min(min(v(xcmp.out3p), v(xcmp.gate3n)), v(xcmp.tail3))))
+let vlv_xn_clamp3p = vecmax(window * (max(max(v(xcmp.out3p), v(xcmp.out3n)), ground) - min(min(v(xcmp.out3p), v(xcmp.out3n)), ground)))
+let vlv_xn_clamp3n = vecmax(window * (max(max(v(xcmp.out3n), v(xcmp.out3p)), ground) - min(min(v(xcmp.out3n), v(xcmp.out3p)), ground)))
+let vlv_xn_az3p = vecmax(window * (max(max(max(v(xcmp.gate4p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate4p), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
+let vlv_xn_az3n = vecmax(window * (max(max(max(v(xcmp.gate4n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground) - min(min(min(v(xcmp.gate4n), v(xcmp.az_gate_out)), v(xcmp.bias_in)), ground)))
+let vlv_xp_tail4 = vecmax(window * (max(max(v(xcmp.tail4), v(xcmp.bias_p)), v(vdd_lv)) - min(min(v(xcmp.tail4), v(xcmp.bias_p)), v(vdd_lv))))
+let vlv_xp_in4p = vecmax(window * (max(max(v(xcmp.out4n), v(xcmp.gate4p)), v(xcmp.tail4)) - min(min(v(xcmp.out4n), v(xcmp.gate4p)), v(xcmp.tail4))))
+let vlv_xp_in4n = vecmax(window * (max(max(v(xcmp.out4p), v(xcmp.gate4n)), v(xcmp.tail4)) - min(min(v(xcmp.out4p), v(xcmp.gate4n)), v(xcmp.tail4))))
+let vlv_xn_clamp4p = vecmax(window * (max(max(v(xcmp.out4p), v(xcmp.out4n)), ground) - min(min(v(xcmp.out4p), v(xcmp.out4n)), ground)))
+let vlv_xn_clamp4n = vecmax(window * (max(max(v(xcmp.out4n), v(xcmp.out4p)), ground) - min(min(v(xcmp.out4n), v(xcmp.out4p)), ground)))
+let vlv_xn_az4p = vecmax(window * (max(max(max(v(xcmp.latch_p), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground) - min(min(min(v(xcmp.latch_p), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground)))
+let vlv_xn_az4n = vecmax(window * (max(max(max(v(xcmp.latch_n), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground) - min(min(min(v(xcmp.latch_n), v(xcmp.az_gate_out)), v(xcmp.bias_latch)), ground)))
+let vlv_xp_clock = vecmax(window * (max(max(v(xcmp.tail_latch), v(xcmp.clock_b)), v(vdd_lv)) - min(min(v(xcmp.tail_latch), v(xcmp.clock_b)), v(vdd_lv))))
+let vlv_xp_inp = vecmax(window * (max(max(max(v(xcmp.side_p), v(xcmp.latch_p)), v(xcmp.tail_latch)), v(vdd_lv)) - min(min(min(v(xcmp.side_p), v(xcmp.latch_p)), v(xcmp.tail_latch)), v(vdd_lv))))
+let vlv_xp_inn = vecmax(window * (max(max(max(v(xcmp.side_n), v(xcmp.latch_n)), v(xcmp.tail_latch)), v(vdd_lv)) - min(min(min(v(xcmp.side_n), v(xcmp.latch_n)), v(xcmp.tail_latch)), v(vdd_lv))))
+let vlv_xp_crossp = vecmax(window * (max(max(max(v(xcmp.decide_p), v(xcmp.decide_n)), v(xcmp.side_p)), v(vdd_lv)) - min(min(min(v(xcmp.decide_p), v(xcmp.decide_n)), v(xcmp.side_p)), v(vdd_lv))))
+let vlv_xp_crossn = vecmax(window * (max(max(max(v(xcmp.decide_n), v(xcmp.decide_p)), v(xcmp.side_n)), v(vdd_lv)) - min(min(min(v(xcmp.decide_n), v(xcmp.decide_p)), v(xcmp.side_n)), v(vdd_lv))))
+let vlv_xn_crossp = vecmax(window * (max(max(v(xcmp.decide_p), v(xcmp.decide_n)), ground) - min(min(v(xcmp.decide_p), v(xcmp.decide_n)), ground)))
+let vlv_xn_crossn = vecmax(window * (max(max(v(xcmp.decide_n), v(xcmp.decide_p)), ground) - min(min(v(xcmp.decide_n), v(xcmp.decide_p)), ground)))
+let vlv_xn_reset1 = vecmax(window * (max(max(v(xcmp.decide_p), v(xcmp.clock_b)), ground) - min(min(v(xcmp.decide_p), v(xcmp.clock_b)), ground)))
+let vlv_xn_reset2 = vecmax(window * (max(max(v(xcmp.decide_n), v(xcmp.clock_b)), ground) - min(min(v(xcmp.decide_n), v(xcmp.clock_b)), ground)))
+let vlv_xn_equal = vecmax(window * (max(max(max(v(xcmp.decide_p), v(xcmp.clock_b)), v(xcmp.decide_n)), ground) - min(min(min(v(xcmp.decide_p), v(xcmp.clock_b)), v(xcmp.decide_n)), ground)))
+let vlv_xn_reset3 = vecmax(window * (max(max(v(xcmp.side_p), v(xcmp.clock_b)), ground) - min(min(v(xcmp.side_p), v(xcmp.clock_b)), ground)))
+let vlv_xn_reset4 = vecmax(window * (max(max(v(xcmp.side_n), v(xcmp.clock_b)), ground) - min(min(v(xcmp.side_n), v(xcmp.clock_b)), ground)))
+let vlv_xinv_q_xn0 = vecmax(window * (max(max(v(xcmp.q), v(xcmp.q_b)), ground) - min(min(v(xcmp.q), v(xcmp.q_b)), ground)))
+let vlv_xinv_q_xp0 = vecmax(window * (max(max(v(xcmp.q), v(xcmp.q_b)), v(vdd_lv)) - min(min(v(xcmp.q), v(xcmp.q_b)), v(vdd_lv))))
+let vlv_xinv_q_b_xn0 = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.q)), ground) - min(min(v(xcmp.q_b), v(xcmp.q)), ground)))
+let vlv_xinv_q_b_xp0 = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.q)), v(vdd_lv)) - min(min(v(xcmp.q_b), v(xcmp.q)), v(vdd_lv))))
+let vlv_xn_set = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.set)), ground) - min(min(v(xcmp.q_b), v(xcmp.set)), ground)))
+let vlv_xn_reset = vecmax(window * (max(max(v(xcmp.q), v(xcmp.reset)), ground) - min(min(v(xcmp.q), v(xcmp.reset)), ground)))
+let vlv_xn_clear = vecmax(window * (max(max(v(xcmp.q), v(xcmp.az_gate_out)), ground) - min(min(v(xcmp.q), v(xcmp.az_gate_out)), ground)))
+let vlv_xbuf_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), ground) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), ground)))
+let vlv_xbuf_out_xn1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), ground) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), ground)))
+let vlv_xbuf_out_xp1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv)) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv))))
+let vlv_xbuf_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv)) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv))))
+let vlv_sampler_xbuf_zero_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_zero.net1), v(track_zero)), ground) - min(min(v(xsampler.xbuf_zero.net1), v(track_zero)), ground)))
+let vlv_sampler_xbuf_zero_xn1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground)))
+let vlv_sampler_xbuf_zero_xp1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv)) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv))))
+let vlv_sampler_xbuf_zero_xp0 = vecmax(window * (max(max(v(xsampler.xbuf_zero.net1), v(track_zero)), v(vdd_lv)) - min(min(v(xsampler.xbuf_zero.net1), v(track_zero)), v(vdd_lv))))
+let vlv_sampler_xinv_zero_xn0 = vecmax(window * (max(max(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), ground) - min(min(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), ground)))
+let vlv_sampler_xinv_zero_xp0 = vecmax(window * (max(max(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), v(vdd_lv)) - min(min(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), v(vdd_lv))))
+let vlv_sampler_xbuf_one_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_one.net1), v(track_one)), ground) - min(min(v(xsampler.xbuf_one.net1), v(track_one)), ground)))
+let vlv_sampler_xbuf_one_xn1 = vecmax(window * (max(max(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), ground) - min(min(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), ground)))
+let vlv_sampler_xbuf_one_xp1 = vecmax(window * (max(max(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), v(vdd_lv)) - min(min(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), v(vdd_lv))))
+let vlv_sampler_xbuf_one_xp0 = vecmax(window * (max(max(v(xsampler.xbuf_one.net1), v(track_one)), v(vdd_lv)) - min(min(v(xsampler.xbuf_one.net1), v(track_one)), v(vdd_lv))))
+let vlv_sampler_xinv_one_xn0 = vecmax(window * (max(max(v(xsampler.one_lv_b), v(xsampler.one_lv)), ground) - min(min(v(xsampler.one_lv_b), v(xsampler.one_lv)), ground)))
+let vlv_sampler_xinv_one_xp0 = vecmax(window * (max(max(v(xsampler.one_lv_b), v(xsampler.one_lv)), v(vdd_lv)) - min(min(v(xsampler.one_lv_b), v(xsampler.one_lv)), v(vdd_lv))))
+let vlv_sampler_xbuf_share_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_share.net1), v(share)), ground) - min(min(v(xsampler.xbuf_share.net1), v(share)), ground)))
+let vlv_sampler_xbuf_share_xn1 = vecmax(window * (max(max(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), ground) - min(min(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), ground)))
+let vlv_sampler_xbuf_share_xp1 = vecmax(window * (max(max(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), v(vdd_lv)) - min(min(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), v(vdd_lv))))
+let vlv_sampler_xbuf_share_xp0 = vecmax(window * (max(max(v(xsampler.xbuf_share.net1), v(share)), v(vdd_lv)) - min(min(v(xsampler.xbuf_share.net1), v(share)), v(vdd_lv))))
+let vlv_sampler_xinv_share_xn0 = vecmax(window * (max(max(v(xsampler.share_lv_b), v(xsampler.share_lv)), ground) - min(min(v(xsampler.share_lv_b), v(xsampler.share_lv)), ground)))
+let vlv_sampler_xinv_share_xp0 = vecmax(window * (max(max(v(xsampler.share_lv_b), v(xsampler.share_lv)), v(vdd_lv)) - min(min(v(xsampler.share_lv_b), v(xsampler.share_lv)), v(vdd_lv))))
 
 * Report every device and the worst one
 let vlv_max = 0
 set vlv_device = none
-foreach device xp_diode xn_az_inp xn_az_inn xp_tail1 xp_in1p xp_in1n xn_clamp1p xn_clamp1n xn_az1p
-+ xn_az1n xp_tail2 xp_in2p xp_in2n xn_clamp2p xn_clamp2n xn_az2p xn_az2n xp_tail3 xp_in3p xp_in3n
-+ xn_az3p xn_az3n xn_clock xn_inp xn_inn xn_crossp xn_crossn xp_crossp xp_crossn xp_pre1 xp_pre2
-+ xp_equal
+foreach device xbuf_az_xn0 xbuf_az_xn1 xbuf_az_xp1 xbuf_az_xp0 xbuf_latch_xn0 xbuf_latch_xn1
++ xbuf_latch_xp1 xbuf_latch_xp0 xinv_clock_xn0 xinv_clock_xp0 xbuf_az_out_xn0 xbuf_az_out_xn1
++ xbuf_az_out_xp1 xbuf_az_out_xp0 xp_diode xn_az_inp xn_az_inn xp_tail1 xp_in1p xp_in1n xn_clamp1p
++ xn_clamp1n xn_az1p xn_az1n xp_tail2 xp_in2p xp_in2n xn_clamp2p xn_clamp2n xn_az2p xn_az2n xp_tail3
++ xp_in3p xp_in3n xn_clamp3p xn_clamp3n xn_az3p xn_az3n xp_tail4 xp_in4p xp_in4n xn_clamp4p
++ xn_clamp4n xn_az4p xn_az4n xp_clock xp_inp xp_inn xp_crossp xp_crossn xn_crossp xn_crossn
++ xn_reset1 xn_reset2 xn_equal xn_reset3 xn_reset4 xinv_q_xn0 xinv_q_xp0 xinv_q_b_xn0 xinv_q_b_xp0
++ xn_set xn_reset xn_clear xbuf_out_xn0 xbuf_out_xn1 xbuf_out_xp1 xbuf_out_xp0 sampler_xbuf_zero_xn0
++ sampler_xbuf_zero_xn1 sampler_xbuf_zero_xp1 sampler_xbuf_zero_xp0 sampler_xinv_zero_xn0
++ sampler_xinv_zero_xp0 sampler_xbuf_one_xn0 sampler_xbuf_one_xn1 sampler_xbuf_one_xp1
++ sampler_xbuf_one_xp0 sampler_xinv_one_xn0 sampler_xinv_one_xp0 sampler_xbuf_share_xn0
++ sampler_xbuf_share_xn1 sampler_xbuf_share_xp1 sampler_xbuf_share_xp0 sampler_xinv_share_xn0
++ sampler_xinv_share_xp0
   let stress = vlv_$device
   echo "vlv $device: $&stress"
   if stress gt vlv_max
