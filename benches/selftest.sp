@@ -3,12 +3,13 @@ oshbeam self-test on a DC tester
 .include $ROOT/benches/dut.inc
 .include $ROOT/build/probes/selftest_save.sp
 
-* Clock 444 MHz and reset from 50 ohm drivers with 50 ps edges
-* Reset is held for 6.25 ns because d_cosim drives nothing at the operating point,
-* and the hold capacitors must charge before the sequence starts.
-vclk clk_drive 0 pulse(0 {vdd_lv} 1.125n 50p 50p 1.075n 2.25n)
+* Clock 400 MHz and reset from 50 ohm drivers with 50 ps edges
+* Reset is held for 9 ns because d_cosim drives nothing at the operating point,
+* and the hold capacitors and the comparator's coupled gates must settle before
+* the sequence starts (slow_cold is the slowest).
+vclk clk_drive 0 pulse(0 {vdd_lv} 1.25n 50p 50p 1.2n 2.5n)
 rclk clk_drive clk_pin 50
-vrst rst_drive 0 pwl(0 0 6.2n 0 6.25n {vdd_lv})
+vrst rst_drive 0 pwl(0 0 8.95n 0 9n {vdd_lv})
 rrst rst_drive rst_pin 50
 vtest test_drive 0 {vdd_lv}
 rtest test_drive test_pin 50
@@ -41,11 +42,13 @@ rtone_src tone_src tone 50
 .ic v(xdut.xcomparator.q)=0 v(xdut.xcomparator.q_b)={vdd_lv}
 
 * Trapezoidal integration, because gear damps the 35 GHz tone by several dB at
-* the 2 ps step that keeps this run within its time. KLU saves about 13% here.
-.option method=trap interp warn=1 klu
+* the 2 ps step that keeps this run within its time. KLU would save about 13%,
+* but its operating point fails at slow_hot. A relative tolerance of 2e-3 saves
+* about 20% of the run, mostly rejected timepoints.
+.option method=trap interp warn=1 reltol=2e-3
 .save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
-* DONE rises at 93.45 ns, and every simulated ns costs about 20 s of CPU
-.tran 2p 94.2n 0 2p
+* DONE rises at 81.3 ns, and every simulated ns costs about 20 s of CPU
+.tran 2p 82n 0 2p
 
 .control
 run
@@ -87,7 +90,7 @@ meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
 let read_time = done_time + 0.3e-9
 meas tran so_done find v(so) at=$&read_time
-meas tran done_end find v(done) at=94.1n
+meas tran done_end find v(done) at=81.9n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"

@@ -3,12 +3,13 @@
 
 module selftest_tb;
 
-    localparam int DWELL = 3;
-    localparam real PERIOD = 2.25;
+    localparam int DWELL = 2;
+    localparam int SETUP_DWELL = 3;
+    localparam real PERIOD = 2.5;
     localparam real V0 = 0.5;
     localparam real UNIT_READING = 0.010;
     // IDLE, twelve steps, and the cycle in which the last decision lands
-    localparam int DONE_CYCLES = 1 + 12 * DWELL + 2;
+    localparam int DONE_CYCLES = 1 + 2 * SETUP_DWELL + 10 * DWELL + 2;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -31,7 +32,7 @@ module selftest_tb;
     real reading_now, reading, hold_zero, hold_one, threshold;
     logic [15:0] outputs;
 
-    selftest #(.DWELL(DWELL)) dut (.*);
+    selftest #(.DWELL(DWELL), .SETUP_DWELL(SETUP_DWELL)) dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 

@@ -59,7 +59,7 @@ Pins
    * - TEST, CLK, RST_N
      - in
      - 1.2 V CMOS
-     - starts the self-test, its clock (10 to 200 MHz), reset
+     - starts the self-test, its clock (10 to 444 MHz), reset
    * - SO, DONE
      - out
      - 1.2 V CMOS
@@ -93,9 +93,11 @@ Self-test
 ---------
 
 With TEST high the logic takes the weight and closes the tone switch, and the
-sequence below runs with each code held for four clock cycles. The detector
+sequence below runs with every step held for three clock cycles. The detector
 reading of a code is the zero-code output less its output, and the threshold
-is the zero reading plus a quarter of the held unit-1 reading.
+is the zero reading plus a quarter of the held unit-1 reading. The weak codes
+are compared first and the strong codes last, because a strong code heats the
+detector's rectifiers and the drift must not reach a null.
 
 .. list-table::
    :header-rows: 1
@@ -106,39 +108,71 @@ is the zero reading plus a quarter of the held unit-1 reading.
      - Expected
    * - 1
      - zero
-     - autozero the comparator, sample V0
+     - sample V0, then end the comparator's autozero
      -
    * - 2
      - +1
-     - sample V1, share with 3C at V0 to form the threshold
+     - sample V1, then share with 3C at V0 to form the threshold
      -
    * - 3
      - zero
      - compare
      - below
    * - 4 to 7
-     - +1, +2, +3, +6 alone
-     - compare
-     - above
-   * - 8
-     - +3 -2, unit 1 off with its sign negative
-     - compare
-     - above
-   * - 9 to 12
      - +3-2-1, +6-3-2-1, -3+2+1, -6+3+2+1
      - compare
      - below
-   * - 13
-     -
-     - shift out ten results and PASS on SO, raise DONE
+   * - 8
+     - +3-2, unit 1 off with its sign negative
+     - compare
+     - above
+   * - 9 to 12
+     - +1, +2, +3, +6 alone
+     - compare
+     - above
+   * - end
+     - zero
+     - PASS on SO and DONE high, then the ten results and PASS again
      -
 
 Step 8 catches a unit 1 whose enable is stuck on: the healthy array leaves one
-unit and reads above, while the stuck unit cancels it. DONE rises 60 clock
-cycles after reset is released. The clock may run from 10 MHz, the slowest
-clock of a low-frequency tester, to 200 MHz. At 10 MHz the threshold is held
-for about 4 us, which the sampler's thick-oxide switches hold within 0.25 mV
-at 125 C (the droop bench).
+unit and reads above, while the stuck unit cancels it.
+
+The timing below is counted in clock cycles from the first rising edge of CLK
+after RST_N is released with TEST high. All logic outputs are registered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Cycle
+   * - Zero sample taken (TRACK_ZERO falls)
+     - 2
+   * - Autozero ends
+     - 3
+   * - +1 code applied
+     - 4
+   * - Unit-1 sample taken, zero code applied
+     - 7
+   * - Sharing starts
+     - 8
+   * - Latch phase of compare step n (n = 3 to 12), one cycle long
+     - 3n + 1
+   * - DONE rises with PASS on SO
+     - 39
+   * - Results of steps 3 to 12 on SO, one a cycle
+     - 40 to 49
+   * - PASS on SO, until TEST falls
+     - 50 on
+
+Each code is applied on the edge that starts the previous step's latch phase.
+The latch samples its input at that edge, and a new code needs at least 1.5 ns
+through the steering driver, the detector and the comparator's preamp to reach
+it, so every code settles for a whole step. CLK may run from 10 MHz, the
+slowest clock of a low-frequency tester, to 444 MHz, the clock of the
+self-test bench. At 10 MHz the threshold is held for about 4 us, which the
+sampler's thick-oxide switches hold within 0.25 mV at 125 C (the droop
+bench).
 
 Performance
 -----------

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level circuit was
-built, with its cause and the fix that was kept.
+Each entry is a failure met while the circuit was built, with its cause and
+the fix that was kept. Entries that a later change superseded say so.
 
 Front end
 ---------
@@ -123,7 +123,8 @@ Null steps decided "above" in the first core bench
    sample was taken, and the unit-1 switch opened on the same edge as the code
    change. The logic now tracks and autozeroes whenever it is idle, opens the
    zero switch two cycles into step 1 and ends autozero a cycle later, and
-   opens the unit-1 switch a cycle before step 2 ends.
+   opens the unit-1 switch a cycle before step 2 ends. The 444 MHz sequence
+   below keeps the order with one cycle between the events.
 
 Comparator input range
    The detector's output sits near 0.75 V, which a pmos-input preamp cannot
@@ -134,10 +135,11 @@ Comparator input range
 
 Comparator offset
    Two preamp stages with a gain of about 3 each let the latch offset through
-   (0.5 to 0.8 mV sigma). A third stage and a larger latch pair bring it to
+   (0.5 to 0.8 mV sigma). A third stage and a larger latch pair brought it to
    0.19 mV sigma over ten fixed-seed samples. The offset bench first moved its
-   inputs during autozero and so stored part of its own input; the inputs are
-   now held equal until 36 ns.
+   inputs during autozero and so stored part of its own input, so the inputs
+   are held equal until autozero has ended. The comparator was later rebuilt
+   with four stages (see below).
 
 Comparator overstress after a large reading
    The unit-6 reading steered the preamp fully, pushed the coupled gates below
@@ -191,3 +193,130 @@ Gear integration damps the tone
 Inline comments and ``$ROOT``
    The probe generator first took ``$ROOT`` in an include line for an inline
    comment. Only a ``$`` followed by white space now starts a comment.
+
+Self-test at 444 MHz
+--------------------
+
+Self-test run time
+   The first sequence held each code for four cycles of 200 MHz and ran
+   320 ns, which took 64 to 97 minutes a corner against a budget of about
+   30, because a simulated nanosecond of the whole chip with the tone running
+   costs 16 to 20 s of CPU. The clock is now 444 MHz, every step lasts three
+   cycles, the comparisons run weak codes first, and PASS is on SO as DONE
+   rises at 93.45 ns, so the bench stops at 94.2 ns.
+
+KLU operating point at slow_hot
+   KLU ran the self-test 13% faster at typical, but its operating point
+   failed at slow_hot (singular matrix, then timestep too small), where the
+   sparse solver converges. The self-test bench uses the sparse solver.
+
+Codes too slow to settle in two cycles
+   With the code and the latch phase two cycles apart, the steering driver
+   (up to 2.6 ns at slow_hot) and the detector (about 1.7 ns) left no time for
+   the preamp. The logic now applies each code on the edge that starts the
+   previous step's latch phase. The latch samples at that edge, and a new code
+   needs at least 1.5 ns through the driver, the detector and the preamp to
+   reach it, so each code settles for a whole step (6.75 ns).
+
+Comparator dead at VDD_LV 1.08 V
+   At slow_cold the rhigh preamp loads rose 44% and put the first pmos pair in
+   triode, and the nmos latch's inputs were stored near 0.45 V, which its nmos
+   storage switches barely passed, so both decide nodes stayed high and the SR
+   latch kept its last value. The loads are rppd at about 0.4 V with each
+   pair's well on its tail, and the latch has a pmos input pair stored at a
+   third of VDD_LV.
+
+Delayed output storage too slow
+   The output storage opened through 32 kohm and 150 fF, 3.3 ns after the
+   input switches at typical and 4 ns at slow, so at 444 MHz it would have
+   stored part of the +1 code. The delay is now 3.3 kohm and 20 fF into a
+   buffer, 0.74 ns at slow_cold, which keeps the input switches opening first.
+
+Comparator bias not settled after reset
+   At the operating point AUTOZERO is at mid-rail, so the coupled gates float,
+   and the high-value rhigh ladder took longer than the 6.25 ns reset to pull
+   them back. The ladder is now rppd of about 15 kohm in all.
+
+Switch injection stored unequally
+   At fast_hot the threshold side floats on its hold capacitors while the
+   detector side recovers through 5 kohm, so a short release stored only part
+   of the input switches' injection and step 3 decided "above". The input
+   switches are 0.3 um wide.
+
+Preamp memory and latch memory
+   Stages of 0.8 ns had not recovered from the +1 code by step 3, and the
+   latch's floating side nodes followed the input during a long reset and
+   flipped the first compare at fast_hot. The preamp now has four stages of
+   60 uA into 13.3 kohm (0.4 ns each), and the side nodes are reset.
+
+SR latch node above VDD_LV
+   The stacked pmos node of the NOR SR latch floated 0.14 V above the rail.
+   The SR latch is now a pair of cross-coupled inverter cells with ratioed
+   nmos pull-downs.
+
+Comparator offset with three stages
+   Three stages divided the latch offset by only about 20, which left 0.42 mV
+   of sigma. The fourth stage brings it to 0.19 mV over 20 fixed-seed samples.
+   The offset bench bisects between -8 and 8 mV and fails the run when the
+   result lands at a bound, because a comparator that never switches ends
+   there.
+
+Detector reading too weak when hot
+   With a constant bias the reading fell roughly as 1/VT cubed, so slow_hot
+   read 1.8 mV for unit 1. The detector is now biased from a ΔVBE cell with
+   rhigh loads like the cell's own resistor, so every drop follows absolute
+   temperature whatever the resistor corner, and a first gain stage of about 9
+   comes before the limiter.
+
+Detector nulls high at fast_cold
+   A rectifier pair with a grounded common emitter rectifies the 70 GHz
+   common mode of T3's secondary almost as strongly as the difference signal,
+   so the nulls read 0.54 of unit 1. A 1 kohm emitter resistor without a
+   capacitor lets the emitter follow the common mode, which cut it 14 times.
+   The 20 fF ripple capacitors and the VBE clamp on the rectifier load were
+   removed, because they slowed settling at slow_cold and would have eaten
+   the PTAT drop when hot.
+
+Decode cell below ground
+   The steering driver's and2 decode cells overstressed a thin-oxide
+   device at typical (1.50 V). The cause was not edge coupling: when EN and SGN fell
+   together, the cell's inner stacked node was left 0.3 V below ground. The
+   decode moved into the thick-oxide level shifters (two series pull-downs
+   set a line, two parallel ones clear it), so the thin-oxide side holds only
+   buffers and inverters.
+
+HIGH shorted to LOW during a code change
+   Both line switches conducted while a line changed, so LOW rose 25 to 30 mV
+   and took nanoseconds to recover. Each switch gate is now driven from the
+   shifter side that falls first when that switch must open, and a 5.4 pF
+   capacitor between HIGH and LOW carries the charge that a change moves.
+
+Steering driver on a lowered cell rail
+   Running the driver's standard cells from a rail at 0.92 VDD_LV kept their
+   ringing below 1.32 V at the fast corners, but cut the shifters' gate drive
+   to 0.95 V at the slow corners, where the slowest line then took 4.9 ns.
+   The cells run from VDD_LV again (2.6 ns at slow_hot).
+
+Standard-cell ringing at the fast corners (open)
+   A kit cell driven with 50 ps edges rings 50 to 90 mV past its rails. At
+   the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, so the
+   cells of the driver, sampler and comparator reach 1.38 to 1.40 V there.
+   The row selftest_thin_oxide is listed as pending at those corners.
+
+Detector mismatch (open)
+   The kit draws a 10% area mismatch for every npn13G2 instance whatever its
+   size, so the rectifier and its replica differ by about 10% in current.
+   That is roughly 50 mV at the first gain stage's input, about ten times the
+   unit-1 signal at slow_hot, so the detector's operating point and gain move
+   with mismatch. The self-test is shown on the nominal circuit only, as its
+   rows ask. Offset storage ahead of the gain stage, or rectifiers built from
+   many instances, would remove the risk.
+
+Supply current over the corners
+   The chain draws 21.5 mA at slow_cold and 61.7 mA at fast_hot (36.9 and
+   117 mW). The ΔVBE cells make every stage current proportional to absolute
+   temperature, which is deliberate because it holds gm and the noise figure
+   when hot (factor 1.71 from -40 to 125 C). The rest comes from the rhigh
+   sheet resistance of those cells at wcs and bcs and from the supply. A
+   cell whose resistor has a smaller process spread would narrow it, at the
+   cost of gain margin at slow_hot, and has not been tried.

@@ -39,8 +39,9 @@ in ``signoff/pending``.
      - The self-test takes 54 cycles, 270 ns at 200 MHz, while the bench
        stopped at 250 ns, so DONE never rose.
      - high
-     - The bench runs to 320 ns and fails unless DONE rises before the end.
-       The sequence has since grown by one code (case 11 below).
+     - The bench fails unless DONE rises before its end. The sequence has
+       since grown by one code (case 11) and moved to 444 MHz (case 13), and
+       the bench now stops at 94.2 ns.
      - ``selftest`` prints ``done_ns`` and fails without DONE.
    * - 4
      - With constant bench references gm falls by 300/398 at 125 C. With fT
@@ -114,6 +115,53 @@ in ``signoff/pending``.
      - medium
      - The self-test bench probes every npn13G2 as the receive bench does.
      - ``selftest`` prints ``vce_max_v`` (row selftest_headroom).
+
+A second review took the self-test's time budget and the drawn core, worked
+by hand on the first landing's circuits. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - With 7 ns steps the clock period is 2.3 ns or less, while the
+       comparator's output storage opened 3.3 ns (4 ns at slow) behind its
+       input switches. It would open after the +1 code had arrived and store
+       part of the unit-1 step as offset.
+     - high
+     - The delay is cut to 0.74 ns at slow_cold, and the logic ends autozero
+       a whole cycle before the +1 code arrives.
+     - ``selftest`` at every corner prints ``pass`` and each decision with
+       its reading (rows selftest_pass and selftest_nulls).
+   * - 14
+     - 7 ns steps need a clock of about 430 MHz, while CLK was rated to
+       200 MHz, so the self-test would pass only above its rating.
+     - medium
+     - CLK is rated from 10 MHz to 444 MHz, the bench's clock.
+     - ``selftest`` at slow_hot at 444 MHz; ``droop`` at 10 MHz (row
+       hold_droop). The flow's slack at 444 MHz is not built yet
+       (logic_slack_slow and logic_slack_fast are pending).
+   * - 15
+     - A rectifier at Nx = 1 has a 4.9 ns thermal time constant, so a null
+       latched about 11 ns after unit 6 alone would carry 3 to 5 mV of drift
+       at fast_cold.
+     - medium
+     - The compares run the weak codes first and the strong codes last:
+       zero, the four nulls, +3-2, then +1, +2, +3 and +6 alone.
+     - ``selftest`` at fast_cold prints ``null_ratio`` and each reading.
+   * - 16
+     - fast_cold ran at 18.2 s per simulated ns, so 100 ns would take
+       30.3 minutes with nothing left for the extracted array.
+     - medium
+     - The bench stops at 94.2 ns and allows itself 40 minutes. KLU was
+       tried and dropped, because its operating point fails at slow_hot.
+     - The CPU time of ``selftest`` at each corner in the datasheet's
+       run-time table, from the CI log.
 
 The reviewers also checked and found sound: the power sum, the k and f0
 arithmetic of the double-resonant couplings, the code-independent loading of

@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 module selftest #(
-    parameter int DWELL = 3    // at least 3
+    parameter int DWELL = 2,          // cycles a step, at least 2
+    parameter int SETUP_DWELL = 3     // cycles of steps 1 and 3, at least 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,7 +26,7 @@ module selftest #(
     localparam int STEPS = 12;
     localparam int FIRST_COMPARE = 3;
     localparam int RESULTS = STEPS - FIRST_COMPARE + 1;
-    localparam int COUNT_BITS = $clog2(DWELL);
+    localparam int COUNT_BITS = $clog2(SETUP_DWELL > DWELL ? SETUP_DWELL : DWELL);
 
     typedef enum logic [1:0] {IDLE, RUN, LAND, FINISHED} phase_t;
 
@@ -45,7 +46,10 @@ module selftest #(
     logic [3:0] code_en_q, code_sgn_q;
     logic expect_q, so_q, done_q;
 
-    assign last_cycle = (count == COUNT_BITS'(DWELL - 1));
+    // Step 1 holds the zero code while autozero ends, and step 3 gives the shared threshold
+    // two cycles to settle, so both run longer than the compares.
+    assign last_cycle = (count == ((step == 4'd1 || step == 4'd3) ? COUNT_BITS'(SETUP_DWELL - 1)
+                                                                    : COUNT_BITS'(DWELL - 1)));
 
     // Apply each code one cycle ahead, on the edge that starts the previous step's latch phase
     // The latch samples at that edge, while a code takes at least 1.5 ns through the steering
@@ -88,7 +92,7 @@ module selftest #(
 
     always_comb begin
         track_zero_d = idle;
-        autozero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(DWELL - 2)));
+        autozero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(SETUP_DWELL - 2)));
         track_one_d = idle || ((phase == RUN) && ((step == 4'd1) || (step == 4'd2 && !last_cycle)));
         share_d = ((phase == RUN) && (step >= 4'(FIRST_COMPARE))) || (phase == LAND) || (phase == FINISHED);
         latch_d = (phase == RUN) && (step >= 4'(FIRST_COMPARE)) && last_cycle;

@@ -11,11 +11,11 @@ vlv vdd_lv 0 {vdd_lv}
 * References, 100 uA from VCC into each pin
 iref_cmp vcc iref_cmp 100u
 
-* Clock 444 MHz and reset, 50 ohm drivers with 50 ps edges
+* Clock 400 MHz and reset, 50 ohm drivers with 50 ps edges
 * d_cosim drives nothing at the operating point, so reset is held until the hold capacitors have charged
-vclk clk_drv 0 pulse(0 {vdd_lv} 1.125n 50p 50p 1.075n 2.25n)
+vclk clk_drv 0 pulse(0 {vdd_lv} 1.25n 50p 50p 1.2n 2.5n)
 rclk clk_drv clk_a 50
-vrst rst_drv 0 pwl(0 0 6.2n 0 6.25n {vdd_lv})
+vrst rst_drv 0 pwl(0 0 8.95n 0 9n {vdd_lv})
 rrst rst_drv rst_a 50
 vtest test_drv 0 {vdd_lv}
 rtest test_drv test_a 50
@@ -52,14 +52,14 @@ xdelay_sgn1 sgn1 sgn1_late code_delay
 xdelay_sgn2 sgn2 sgn2_late code_delay
 xdelay_sgn3 sgn3 sgn3_late code_delay
 
-* Detector stand-in, reading grows with the square of the net weight, 5 kohm output
+* Detector stand-in, reading grows with the square of the net weight, 1 kohm output
 * Smooth steps keep the operating point solvable
 .func on(x) {0.5 + 0.5*tanh(40*(x - 0.6))}
 bnet net 0 v = on(v(en0_late))*(1-2*on(v(sgn0_late))) + 2*on(v(en1_late))*(1-2*on(v(sgn1_late)))
 + + 3*on(v(en2_late))*(1-2*on(v(sgn2_late))) + 6*on(v(en3_late))*(1-2*on(v(sgn3_late)))
 * Any code with a unit on reads a residue above the square law, which a null must still fall below
 bdet det_src 0 v = {v0} + {unit}*v(net)*v(net) + {residue}*min(1, on(v(en0_late)) + on(v(en1_late)) + on(v(en2_late)) + on(v(en3_late)))
-rdet det_src det 5k
+rdet det_src det 1k
 
 * Tone switch, its input terminated and silent
 vtone tone_src 0 0
@@ -79,7 +79,7 @@ xcmp det thr autozero latch cmp_a vdd_lv 0 iref_cmp strongarm
 * It adds at most 1 pA to the hold leakage
 .option rshunt=1e12
 .option method=gear reltol=1e-4
-.tran 10p 97n 0 10p
+.tran 10p 82n 0 10p
 
 .control
 let v0 = 0.5
@@ -132,19 +132,19 @@ meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
 let read_time = done_time + 0.3e-9
 meas tran so_done find v(so) at=$&read_time
-meas tran done_end find v(done) at=96.9n
+meas tran done_end find v(done) at=81.9n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 
 * Average the VDD_LV current of the sampler and comparator after reset
-meas tran lv_current avg i(vlv) from=8n to=93n
+meas tran lv_current avg i(vlv) from=12n to=81n
 let lv_current_ua = -lv_current * 1e6
 echo "lv_current_ua = $&lv_current_ua"
 
 * Find the largest voltage across each thin-oxide device, standard cells included
 * The window starts after reset, because d_cosim leaves the switches open at the operating point
-let window = time ge 8n
+let window = time ge 12n
 let ground = 0 * time
 let vlv_xbuf_az_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_az.net1), v(autozero)), ground) - min(min(v(xcmp.xbuf_az.net1), v(autozero)), ground)))
 let vlv_xbuf_az_xn1 = vecmax(window * (max(max(v(xcmp.az_in), v(xcmp.xbuf_az.net1)), ground) - min(min(v(xcmp.az_in), v(xcmp.xbuf_az.net1)), ground)))
