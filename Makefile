@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typical
-BENCHES = sparam noise steps receive power compression droop rtlcheck selftest
+BENCHES = sparam noise steps receive power compression droop offset rtlcheck selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps rtl rtlcheck probes test typical signoff records sizing clean
+.PHONY: all build deps rtl rtlcheck probes test typical signoff records crossings sizing clean
 
 all: build
 
@@ -71,6 +71,24 @@ records: build deps
 	  cp build/records/$$bench.log doc/records/$$bench.log; \
 	  cp build/records/$$bench/spec/table.md doc/records/$$bench.md; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# recorded in doc/records whether it passes or fails
+CROSSINGS = fast_hot_low,slow_cold,passives_slow,passives_fast,slow_devices_fast_passives,fast_devices_slow_passives
+CROSSING_BENCHES = sparam core offset sampler_droop detector_recovery driver
+
+crossings: build deps build/probes/driver.sp
+	@mkdir -p doc/records build/records
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	  --out build/records/crossings > build/records/crossings.log 2>&1; \
+	  echo "exit status $$?" >> build/records/crossings.log
+	cp build/records/crossings.log doc/records/crossings.log
+	cp build/records/crossings/spec/table.md doc/records/crossings.md
+
+# Thin-oxide probes of the steering driver's block deck, on the driver and array alone
+build/probes/driver.sp: benches/blocks/driver.sp circuits/oshbeam.sp circuits/vga_driver.sp circuits/vga_array.sp measure/probes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m measure.probes $< circuits/oshbeam.sp circuits/vga_driver.sp circuits/vga_array.sp --thin-oxide --output $@ --save build/probes/driver_save.sp
 
 # Design-time tables of the kit's npn13G2
 sizing:

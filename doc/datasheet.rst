@@ -59,7 +59,7 @@ Pins
    * - TEST, CLK, RST_N
      - in
      - 1.2 V CMOS
-     - starts the self-test, its clock (10 to 444 MHz), reset
+     - starts the self-test, its clock (10 to 400 MHz), reset
    * - SO, DONE
      - out
      - 1.2 V CMOS
@@ -93,7 +93,8 @@ Self-test
 ---------
 
 With TEST high the logic takes the weight and closes the tone switch, and the
-sequence below runs with every step held for three clock cycles. The detector
+sequence below runs with every compare held for two clock cycles, and steps 1
+and 3 held for three. The detector
 reading of a code is the zero-code output less its output, and the threshold
 is the zero reading plus a quarter of the held unit-1 reading. The weak codes
 are compared first and the strong codes last, because a strong code heats the
@@ -153,23 +154,23 @@ after RST_N is released with TEST high. All logic outputs are registered.
    * - +1 code applied
      - 4
    * - Unit-1 sample taken, zero code applied
-     - 7
+     - 6
    * - Sharing starts
-     - 8
+     - 7
    * - Latch phase of compare step n (n = 3 to 12), one cycle long
-     - 3n + 1
+     - 2n + 3
    * - DONE rises with PASS on SO
-     - 39
+     - 29
    * - Results of steps 3 to 12 on SO, one a cycle
-     - 40 to 49
+     - 30 to 39
    * - PASS on SO, until TEST falls
-     - 50 on
+     - 40 on
 
 Each code is applied on the edge that starts the previous step's latch phase.
 The latch samples its input at that edge, and a new code needs at least 1.5 ns
 through the steering driver, the detector and the comparator's preamp to reach
 it, so every code settles for a whole step. CLK may run from 10 MHz, the
-slowest clock of a low-frequency tester, to 444 MHz, the clock of the
+slowest clock of a low-frequency tester, to 400 MHz, the clock of the
 self-test bench. At 10 MHz the threshold is held for about 4 us, which the
 sampler's thick-oxide switches hold within 0.25 mV at 125 C (the droop
 bench).

@@ -123,7 +123,7 @@ Null steps decided "above" in the first core bench
    sample was taken, and the unit-1 switch opened on the same edge as the code
    change. The logic now tracks and autozeroes whenever it is idle, opens the
    zero switch two cycles into step 1 and ends autozero a cycle later, and
-   opens the unit-1 switch a cycle before step 2 ends. The 444 MHz sequence
+   opens the unit-1 switch a cycle before step 2 ends. The 400 MHz sequence
    below keeps the order with one cycle between the events.
 
 Comparator input range
@@ -194,29 +194,57 @@ Inline comments and ``$ROOT``
    The probe generator first took ``$ROOT`` in an include line for an inline
    comment. Only a ``$`` followed by white space now starts a comment.
 
-Self-test at 444 MHz
+Self-test at 400 MHz
 --------------------
 
 Self-test run time
    The first sequence held each code for four cycles of 200 MHz and ran
    320 ns, which took 64 to 97 minutes a corner against a budget of about
    30, because a simulated nanosecond of the whole chip with the tone running
-   costs 16 to 20 s of CPU. The clock is now 444 MHz, every step lasts three
-   cycles, the comparisons run weak codes first, and PASS is on SO as DONE
-   rises at 93.45 ns, so the bench stops at 94.2 ns.
+   costs 16 to 20 s of CPU (more when all eight cores are busy). The clock is
+   now 400 MHz, a compare lasts two cycles, steps 1 and 3 three, the compares
+   run weak codes first, and PASS is on SO as DONE rises at 81.3 ns, so the
+   bench stops at 82 ns. A first cut with three-cycle steps at 444 MHz
+   needed 93.5 ns and 35 minutes at typical, and did not finish within
+   40 minutes at slow_cold and fast_cold.
+
+Rejected timepoints
+   About 40% of the whole-chip timepoints were rejected at the default
+   relative tolerance, and the accepted step averaged 0.9 ps against the 2 ps
+   limit, so a larger step limit saved nothing. A relative tolerance of 2e-3
+   in the self-test deck alone cuts the run by about 20%.
 
 KLU operating point at slow_hot
    KLU ran the self-test 13% faster at typical, but its operating point
    failed at slow_hot (singular matrix, then timestep too small), where the
    sparse solver converges. The self-test bench uses the sparse solver.
 
-Codes too slow to settle in two cycles
-   With the code and the latch phase two cycles apart, the steering driver
-   (up to 2.6 ns at slow_hot) and the detector (about 1.7 ns) left no time for
-   the preamp. The logic now applies each code on the edge that starts the
-   previous step's latch phase. The latch samples at that edge, and a new code
-   needs at least 1.5 ns through the driver, the detector and the preamp to
-   reach it, so each code settles for a whole step (6.75 ns).
+Codes too slow to settle
+   With the code and the latch phase two cycles of 444 MHz apart, the
+   steering driver (up to 2.6 ns at slow_hot) and the detector (about 1.7 ns)
+   left no time for the preamp. The logic now applies each code on the edge
+   that starts the previous step's latch phase. The latch samples at that
+   edge, and a new code needs at least 1.5 ns through the driver, the
+   detector and the preamp to reach it, so each code settles for a whole
+   step. The order of the codes keeps the settling need small: a null follows
+   the zero code or another null, and every "above" code needs to reach only
+   a quarter of the unit-1 reading.
+
+Threshold not formed in a two-cycle step
+   With two-cycle steps, sharing started one cycle before step 3's latch
+   phase, and at slow_cold and slow_hot the sampler's level shifters had not
+   closed the share switch in time, so the zero code read "above". Step 3 now
+   lasts three cycles, like step 1.
+
+Autozero not settled at slow_cold
+   With reset released at 6 ns, autozero ended at 11.25 ns while the first
+   preamp stage was still settling from the operating point (its coupled gates
+   charge through 0.3 um switches, and AUTOZERO sits at mid-rail there). The
+   later stages stored the remainder and read 30 mV of offset at the latch, so
+   every null read "above". Reset is released at 9 ns, so autozero ends at
+   16.25 ns.
+
+
 
 Comparator dead at VDD_LV 1.08 V
    At slow_cold the rhigh preamp loads rose 44% and put the first pmos pair in
@@ -228,7 +256,7 @@ Comparator dead at VDD_LV 1.08 V
 
 Delayed output storage too slow
    The output storage opened through 32 kohm and 150 fF, 3.3 ns after the
-   input switches at typical and 4 ns at slow, so at 444 MHz it would have
+   input switches at typical and 4 ns at slow, so at 400 MHz it would have
    stored part of the +1 code. The delay is now 3.3 kohm and 20 fF into a
    buffer, 0.74 ns at slow_cold, which keeps the input switches opening first.
 

@@ -40,8 +40,8 @@ in ``signoff/pending``.
        stopped at 250 ns, so DONE never rose.
      - high
      - The bench fails unless DONE rises before its end. The sequence has
-       since grown by one code (case 11) and moved to 444 MHz (case 13), and
-       the bench now stops at 94.2 ns.
+       since grown by one code (case 11) and moved to 400 MHz (case 13), and
+       the bench now stops at 82 ns.
      - ``selftest`` prints ``done_ns`` and fails without DONE.
    * - 4
      - With constant bench references gm falls by 300/398 at 125 C. With fT
@@ -135,16 +135,16 @@ by hand on the first landing's circuits. Its findings follow.
        part of the unit-1 step as offset.
      - high
      - The delay is cut to 0.74 ns at slow_cold, and the logic ends autozero
-       a whole cycle before the +1 code arrives.
+       a whole 2.5 ns cycle before the +1 code arrives.
      - ``selftest`` at every corner prints ``pass`` and each decision with
        its reading (rows selftest_pass and selftest_nulls).
    * - 14
      - 7 ns steps need a clock of about 430 MHz, while CLK was rated to
        200 MHz, so the self-test would pass only above its rating.
      - medium
-     - CLK is rated from 10 MHz to 444 MHz, the bench's clock.
-     - ``selftest`` at slow_hot at 444 MHz; ``droop`` at 10 MHz (row
-       hold_droop). The flow's slack at 444 MHz is not built yet
+     - CLK is rated from 10 MHz to 400 MHz, the bench's clock.
+     - ``selftest`` at slow_hot at 400 MHz; ``droop`` at 10 MHz (row
+       hold_droop). The flow's slack at 400 MHz is not built yet
        (logic_slack_slow and logic_slack_fast are pending).
    * - 15
      - A rectifier at Nx = 1 has a 4.9 ns thermal time constant, so a null
@@ -158,8 +158,9 @@ by hand on the first landing's circuits. Its findings follow.
      - fast_cold ran at 18.2 s per simulated ns, so 100 ns would take
        30.3 minutes with nothing left for the extracted array.
      - medium
-     - The bench stops at 94.2 ns and allows itself 40 minutes. KLU was
-       tried and dropped, because its operating point fails at slow_hot.
+     - The compares take two cycles of 400 MHz, so the bench stops at 82 ns,
+       and it allows itself 40 minutes. KLU was tried and dropped, because its
+       operating point fails at slow_hot.
      - The CPU time of ``selftest`` at each corner in the datasheet's
        run-time table, from the CI log.
 
