@@ -84,6 +84,7 @@ crossings: build deps build/probes/driver.sp
 	  echo "exit status $$?" >> build/records/crossings.log
 	cp build/records/crossings.log doc/records/crossings.log
 	cp build/records/crossings/spec/table.md doc/records/crossings.md
+	$(PYTHON) doc/crossings_summary.py build/records/crossings/spec --corners $(CROSSINGS) --output doc/records/crossings_blocks.md
 
 # Thin-oxide probes of the steering driver's block deck, on the driver and array alone
 build/probes/driver.sp: benches/blocks/driver.sp circuits/oshbeam.sp circuits/vga_driver.sp circuits/vga_array.sp measure/probes.py

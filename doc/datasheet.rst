@@ -179,9 +179,8 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` of commit 92b1212 in ``.ci/run`` on a clean clone, on the
-schematic. The receive and compression figures come from ``signoff sim`` runs
-of the benches as committed in f5b5fa2, whose circuits equal those of 92b1212.
+``signoff run`` in ``.ci/run`` on a clean clone of commit 1152572, on the
+schematic with estimated wire loads. No layout has been extracted yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,23 +196,23 @@ of the benches as committed in f5b5fa2, whose circuits equal those of 92b1212.
      - at least 10
      - 19.36
      - 16.76
-     - 15.04
+     - 15.07
      - 22.32
-     - 21.70
+     - 21.71
    * - S21 at 35 GHz (dB)
-     -
+     - 
      - 20.94
-     - 18.29
-     - 15.97
+     - 18.30
+     - 15.99
      - 24.10
-     - 23.08
+     - 23.06
    * - S21 ripple, 26 to 43 GHz (dB)
-     -
-     - 3.21
-     - 2.57
-     - 1.30
+     - 
+     - 3.20
+     - 2.59
+     - 1.32
      - 3.62
-     - 2.87
+     - 2.83
    * - S11, largest in band (dB)
      - at most -7
      - -11.53
@@ -225,7 +224,7 @@ of the benches as committed in f5b5fa2, whose circuits equal those of 92b1212.
      - at most 6.5
      - 3.35
      - 3.41
-     - 6.03
+     - 6.02
      - 2.10
      - 3.68
    * - Stability factor mu, 1 to 100 GHz, least
@@ -237,46 +236,46 @@ of the benches as committed in f5b5fa2, whose circuits equal those of 92b1212.
      - 1.066
    * - Gain step error, w = 2 to 12 (dB)
      - at most 1
-     - 0.21
+     - 0.22
      - 0.27
-     - 0.34
+     - 0.40
      - 0.11
-     - 0.17
+     - 0.18
    * - Gain step error, w = 1 (dB)
      - at most 2
      - 0.23
      - 0.30
-     - 0.37
+     - 0.44
      - 0.12
      - 0.19
    * - Phase spread across magnitudes (degrees)
      - at most 6 (stretch)
-     - 0.39
-     - 0.20
-     - 1.64
+     - 0.42
+     - 0.22
+     - 0.47
      - 0.37
-     - 0.34
+     - 0.38
    * - Transient gain, -40 dBm at 35 GHz, lower sign (dB)
      - at least 10
      - 20.92
-     - 18.25
-     - 15.94
-     - 24.04
+     - 18.26
+     - 15.98
+     - 24.05
      - 23.06
    * - Largest npn13G2 Vce in the receive run (V)
      - at most 1.6
-     - 1.373
+     - 1.346
      - 1.374
-     - 1.207
-     - 1.557
-     - 1.456
-   * - Supply current from VCC (mA)
-     -
-     - 34.3
-     - 21.5
-     - 40.1
-     - 32.0
-     - 61.7
+     - 1.321
+     - 1.446
+     - 1.356
+   * - Q1 collector current (mA)
+     - 
+     - 5.28
+     - 3.20
+     - 6.45
+     - 4.86
+     - 9.82
    * - Hold droop over 4 us, 10 MHz clock (mV)
      - at most 0.25
      - 0.031
@@ -285,23 +284,16 @@ of the benches as committed in f5b5fa2, whose circuits equal those of 92b1212.
      - 0.015
      - 0.016
 
-Supply power at typical is 61.9 mW against 70 mW (power bench). Over 20
-fixed-seed mismatch samples at typical the gain step error is at most 0.38 dB.
-IP1dB at typical is -24.6 dBm (stretch limit -30 dBm). Every stage's current
-follows absolute temperature from its reference, which holds gm when hot, so
-the chain draws 61.7 mA at fast_hot.
+Supply power at typical is 62.4 mW against 70 mW (power bench, same run). Over
+20 fixed-seed mismatch samples at typical the gain step error is at most
+0.38 dB for w = 2 to 12 and 0.45 dB for w = 1. IP1dB at typical is -24.6 dBm
+(stretch limit -30 dBm).
 
-.. image:: plots/sparam.png
-.. image:: plots/noise.png
-.. image:: plots/steps.png
-
-The plots are from the same CI run, typical corner.
-
-Self-test results
------------------
-
-From the same CI run of 92b1212, whole circuit on transistors with the logic
-co-simulated, the tone at 0 dBm, RFIN and the outputs open.
+Every stage's current is proportional to absolute temperature from its
+reference, which holds gm and the noise figure when hot. The rhigh resistors of
+the ΔVBE cells add their process spread, so the supply power spans the corners
+as below (power bench at every corner by ``signoff sim`` of the same circuits,
+schematic; the specification sets the limit at typical only).
 
 .. list-table::
    :header-rows: 1
@@ -312,67 +304,135 @@ co-simulated, the tone at 0 dBm, RFIN and the outputs open.
      - slow_hot
      - fast_cold
      - fast_hot
+   * - Supply power (mW)
+     - 62.4
+     - 37.1
+     - 69.3
+     - 61.2
+     - 118.0
+
+.. image:: plots/sparam.png
+.. image:: plots/noise.png
+.. image:: plots/steps.png
+
+The plots are made by ``doc/plots.py`` from the same CI run, typical corner.
+
+Self-test results
+-----------------
+
+From the same CI run, whole circuit on transistors with the logic
+co-simulated at 400 MHz, the tone at 0 dBm, RFIN and the outputs open. The
+readings are the detector's zero-code output less its output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
    * - pass
+     - at least 1
      - 1
-     - 0
+     - 1
      - 0
      - 1
      - 1
    * - unit-1 reading (mV)
-     - 32.7
-     - 9.1
-     - 1.8
-     - 145.2
-     - 35.6
+     - at least 5
+     - 115.8
+     - 65.0
+     - 10.8
+     - 208.7
+     - 95.3
    * - largest null over unit-1 reading
+     - at most 0.25
      - 0.017
-     - 0.022
-     - 0.086
-     - 0.209
-     - 0.020
+     - 0.072
+     - 0.053
+     - 0.070
+     - 0.018
+   * - largest npn13G2 Vce (V)
+     - at most 1.6
+     - 1.452
+     - 1.410
+     - 1.329
+     - 1.532
+     - 1.397
+   * - largest sg13_lv terminal voltage (V)
+     - at most 1.32
+     - 1.287
+     - 1.252
+     - 1.170
+     - 1.401
+     - 1.383
    * - DONE (ns)
-     - 312.6
-     - 312.6
-     - 312.6
-     - 312.6
-     - 312.6
+     - 
+     - 81.32
+     - 81.32
+     - 81.32
+     - 81.32
+     - 81.32
+   * - wall time of the run (minutes)
+     - 
+     - 20
+     - 26
+     - 25
+     - 31
+     - 20
 
-At slow_cold and slow_hot every reading is right (the nulls stay within
-0.2 mV), but the comparator decides "above" on every step at 1.08 V, which is
-an open item. At fast_cold the nulls read up to 0.209 of the unit-1 reading,
-because the rectifiers also detect the tone's common mode on T3's secondary.
+At slow_hot the null -6+3+2+1 (step 7) reads 0.57 mV against a threshold of
+2.7 mV and is decided "above", so the self-test fails there. A code takes about
+2.6 ns through the steering driver, 1.5 ns through the detector and 1.5 ns
+through the comparator's preamp at slow_hot, which is more than the 5 ns of a
+two-cycle step, and a null passes through large intermediate codes while the
+units switch at different speeds. At the fast corners VDD_LV is 1.32 V and the
+kit's standard cells ring up to 80 mV past it, so the thin-oxide figure is over
+its limit there. Both rows are pending.
+
+The comparator's offset after autozero has a sigma of 0.19 mV over 20
+fixed-seed mismatch samples at typical (offset bench, same run), against
+0.25 mV, which is a twentieth of the smallest unit-1 reading allowed. The
+self-test is shown on the nominal circuit. The detector's rectifier and replica
+are single npn13G2 instances, whose 10% area mismatch is not covered by any
+run.
 
 Verification run times
 ----------------------
 
-CPU time of one bench at one corner, from the runs named above (ngspice on
-one thread, the machine shared with other runs).
+Wall time of one bench at one corner in the CI run of 1152572, with eight runs
+sharing eight cores (ngspice on one thread).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU at one corner
+     - Time at one corner
    * - sparam
-     - 7 s
+     - 12 to 44 s
    * - noise
-     - 14 s
-   * - steps (24 codes in one process)
-     - 20 to 37 s
+     - 32 to 49 s
+   * - steps (24 codes in one process), mismatch samples included
+     - 1 to 4 min
+   * - offset (11 latch trials), mismatch samples included
+     - 33 to 47 s
    * - power
-     - 7 s
+     - 10 s
    * - receive (5 ns, both signs)
-     - 107 s at slow_hot
+     - 4 to 6 min
    * - compression (11 levels in one run)
-     - about 4 min at typical
+     - 7 min at typical
    * - droop
-     - 2 s
-   * - rtlcheck (Icarus)
-     - 1 s
-   * - selftest (320 ns)
-     - 64 min at typical, 75 to 78 min at slow_cold, slow_hot and fast_hot, 96 min at fast_cold (wall time, five corners at once)
+     - 2 to 4 s
+   * - rtlcheck (Icarus), not timed in this run
+     - about 1 s
+   * - selftest (82 ns)
+     - 20 min at typical and fast_hot, 25 to 26 min at slow_hot and slow_cold, 31 min at fast_cold
 
-The self-test exceeds its budget of 13 minutes a corner by about five times,
-because every time step evaluates 148 npn13G2, about 300 PSP devices and the
-kit's resistor models at a 2 ps step. The bench stops at 85 minutes so that CI
-stays inside its limit, and a corner that needs longer is pending.
+The whole ``.ci/run`` took 39 minutes. The self-test costs about 15 to 23 s of
+CPU for every simulated nanosecond, because every time step evaluates 155
+npn13G2, about 300 PSP devices and the kit's resistor models at a step of 2 ps
+or less, and its corners run side by side.

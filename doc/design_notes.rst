@@ -325,6 +325,17 @@ Steering driver on a lowered cell rail
    to 0.95 V at the slow corners, where the slowest line then took 4.9 ns.
    The cells run from VDD_LV again (2.6 ns at slow_hot).
 
+Null decided "above" at slow_hot (open)
+   In the CI run of 1152572 the null -6+3+2+1 read 0.57 mV at slow_hot
+   against a threshold of 2.7 mV and was decided "above". At that corner a
+   code takes about 2.6 ns through the steering driver, 1.5 ns through the
+   detector and 1.5 ns through the comparator's preamp, more than the 5 ns of
+   a two-cycle step, and a null passes through large intermediate codes
+   (+3+2+1 while unit 6 is still off), which saturate the detector and the
+   preamp. A faster level shifter in the steering driver, or units whose
+   line switches are sized to switch together, would remove it without
+   lengthening the bench.
+
 Standard-cell ringing at the fast corners (open)
    A kit cell driven with 50 ps edges rings 50 to 90 mV past its rails. At
    the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, so the

@@ -25,39 +25,43 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 ## Results
 
 The figures below are on the schematic with estimated wire loads, at maximum
-magnitude, from the `signoff run` of commit 92b1212 in `.ci/run` on a clean
-clone (the receive and compression figures from `signoff sim` of the benches as
-committed in f5b5fa2, with the same circuits). No layout is extracted yet.
-The datasheet (doc/datasheet.rst) gives more figures and the curves.
+magnitude, from the `signoff run` in `.ci/run` on a clean clone of commit
+1152572 (whose circuits and benches equal those of the current commit). No
+layout is extracted yet. The datasheet (doc/datasheet.rst) gives more figures
+and the curves.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| S21, 26 to 43 GHz, least (dB) | at least 10 | 19.36 | 16.76 | 15.04 | 22.32 | 21.70 |
+| S21, 26 to 43 GHz, least (dB) | at least 10 | 19.36 | 16.76 | 15.07 | 22.32 | 21.71 |
 | S11, largest in band (dB) | at most -7 | -11.53 | -12.78 | -10.75 | -8.78 | -10.46 |
-| Noise figure, largest in band (dB) | at most 6.5 | 3.35 | 3.41 | 6.03 | 2.10 | 3.68 |
+| Noise figure, largest in band (dB) | at most 6.5 | 3.35 | 3.41 | 6.02 | 2.10 | 3.68 |
 | Stability factor mu, 1 to 100 GHz | at least 1 | 1.087 | 1.116 | 1.130 | 1.056 | 1.066 |
-| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.21 | 0.27 | 0.34 | 0.11 | 0.17 |
-| Gain step error, w = 1 (dB) | at most 2 | 0.23 | 0.30 | 0.37 | 0.12 | 0.19 |
-| Transient gain at 35 GHz, both signs (dB) | at least 10 | 20.92 | 18.25 | 15.94 | 24.04 | 23.06 |
-| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.373 | 1.374 | 1.207 | 1.557 | 1.456 |
-| Self-test passes (1 = pass) | at least 1 | 1 | 0 | 0 | 1 | 1 |
-| Largest null over unit-1 reading | at most 0.25 | 0.017 | 0.022 | 0.086 | 0.209 | 0.020 |
-| Unit-1 detector reading (mV) | | 32.7 | 9.1 | 1.8 | 145.2 | 35.6 |
-| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.413 | 1.384 | 1.229 | 1.571 | 1.526 |
-| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.498 | 1.459 | 1.346 | 1.622 | 1.524 |
+| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.22 | 0.27 | 0.40 | 0.11 | 0.18 |
+| Gain step error, w = 1 (dB) | at most 2 | 0.23 | 0.30 | 0.44 | 0.12 | 0.19 |
+| Transient gain at 35 GHz, both signs (dB) | at least 10 | 20.92 | 18.26 | 15.98 | 24.05 | 23.06 |
+| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.346 | 1.374 | 1.321 | 1.446 | 1.356 |
+| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 0 | 1 | 1 |
+| Largest null over unit-1 reading | at most 0.25 | 0.017 | 0.072 | 0.053 | 0.070 | 0.018 |
+| Unit-1 detector reading (mV) | at least 5 | 115.8 | 65.0 | 10.8 | 208.7 | 95.3 |
+| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.452 | 1.410 | 1.329 | 1.532 | 1.397 |
+| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.287 | 1.252 | 1.170 | 1.401 | 1.383 |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.031 | 0.029 | 0.031 | 0.015 | 0.016 |
 
-The self-test rows come from the same CI run. At slow_cold and slow_hot the
-comparator decides "above" on every step although the readings are right. The
-fast_cold run took about 97 minutes; the bench now stops at 85 minutes so that
-CI stays inside its limit, which leaves fast_cold unmeasured in CI. These rows
-are pending. DONE rises at 312.6 ns at every corner.
+The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
+and DONE rises at 81.3 ns at every corner. At slow_hot the null -6+3+2+1 reads
+0.57 mV against a threshold of 2.7 mV and is decided "above", because a code
+then takes a little longer than a 5 ns step to reach the comparator's latch.
+At the fast corners the kit's standard cells ring past the 1.32 V rail. Both
+rows are pending. Each self-test corner took 20 to 31 minutes in that CI run,
+and the whole `.ci/run` took 39 minutes.
 
-Supply power at typical is 61.9 mW (limit 70 mW). Over 20 fixed-seed mismatch
-samples at typical the gain step error is at most 0.38 dB. IP1dB at typical is
--24.6 dBm (stretch limit -30 dBm), and the phase spread across magnitudes is at
-most 1.64 degrees (stretch limit 6). Rows not met or not built yet are listed
-in `signoff/pending`.
+Supply power at typical is 62.4 mW (limit 70 mW). Over 20 fixed-seed mismatch
+samples at typical the gain step error is at most 0.38 dB, and the comparator's
+offset after autozero has a sigma of 0.19 mV (limit 0.25 mV, a twentieth of the
+smallest unit-1 reading the project allows). IP1dB at typical is -24.6 dBm
+(stretch limit -30 dBm), and the phase spread across magnitudes is at most
+0.47 degrees (stretch limit 6). Rows not met or not built yet are listed in
+`signoff/pending`.
 
 ## Set-up
 
@@ -77,9 +81,12 @@ Run the tests of the measurement code (the command that CI runs):
 
     make test
 
+Both commands first install the Python packages of `requirements.txt`.
 `make signoff` runs the whole sign-off of every configuration in `signoff/`,
 at every corner and over mismatch, and `.ci/run` installs the packages, builds
 the logic, runs the tests and the sign-off, and prints `signoff/pending`.
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges and records the result in doc/records.
 
 ## Layout of the project
 
@@ -87,7 +94,7 @@ the logic, runs the tests and the sign-off, and prints `signoff/pending`.
 |---|---|
 | circuits/ | one block a file as a hand-written SPICE subcircuit, the top level `oshbeam.sp`, and the lumped inductor, transformer and wire models |
 | rtl/ | `selftest.sv`, the self-test sequencer and the mission-mode weight pass-through |
-| benches/ | ngspice decks of the benches, and the logic testbench |
+| benches/ | ngspice decks of the benches, and the logic testbench; benches/blocks/ holds the block decks and their records configuration |
 | measure/ | post-processing of the benches (scikit-rf for S-parameters) |
 | sizing/ | gm/IC and fT tables of npn13G2 and the transformer stagger |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
