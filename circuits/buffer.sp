@@ -23,13 +23,8 @@ xqsn EN SB ESN GND npn13G2 Nx=4
 xresp ESP GND GND rsil w=1u l=5u           $ 0.2 V at 5 mA
 xresn ESN GND GND rsil w=1u l=5u
 
-* PTAT cell
-xqa IREF IREF GND GND npn13G2 Nx=1         $ reference diode at 0.1 mA
-xqb ptat IREF widlar GND npn13G2 Nx=10     $ ln(40) of delta VBE at 25 uA
-xrw widlar GND GND rhigh w=1u l=2.6u       $ 3.8 kohm, rhigh so that its tempco offsets the wcs corner when hot
-
-* PMOS mirror
-xp0 ptat ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* PTAT current and mirror
+xref IREF ptat VCC GND ptat_reference
 xp1 replica ptat VCC VCC sg13_hv_pmos w=262u l=0.5u ng=50 as=89.1p ad=89.1p ps=558u pd=558u   $ 52 times, 1.25 mA
 
 * sink replica

@@ -2,15 +2,10 @@
 
 .subckt detector INP INN OUT REF VCC GND IREF
 
-* PTAT cell
+* PTAT current and mirror
 * Every load below is rhigh like the cell's resistor, so each drop follows absolute temperature
 * whatever the resistor corner. The drop on the rectifier offsets part of the square law's loss when hot.
-xqdiode IREF IREF GND GND npn13G2 Nx=1      $ reference diode at 0.1 mA
-xqptat ptat IREF widlar GND npn13G2 Nx=10   $ ln(40) of delta VBE at 25 uA
-xrwidlar widlar GND GND rhigh w=1u l=2.6u   $ 4 kohm
-
-* PMOS mirror
-xpdiode ptat ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xref IREF ptat VCC GND ptat_reference
 xpref1 VBREF ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xpref2 VBREF ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xptail TAILREF ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u

@@ -21,14 +21,9 @@ xrcs cbase csink GND rppd w=0.5u l=1.7u ; 1 kohm, takes 0.2 V off xqcb, which sa
 xqcb csink IREF GND GND npn13G2 Nx=2 ; Nx=2 against the Nx=1 reference diode, 0.2 mA
 xccb cbase GND cap_cmim w=30u l=30u ; 1.4 pF, cascode bases to AC ground
 
-* PTAT cell
-xqa IREF IREF GND GND npn13G2 Nx=1 ; Nx=1, 0.1 mA/Nx, gm/IC 31.7/V, reference diode
-xqb ptat IREF widlar GND npn13G2 Nx=10 ; Nx=10 against Nx=1 at a quarter of the reference, ln(40) of delta VBE
-xrw widlar GND GND rhigh w=1u l=2.6u ; 3.8 kohm, 25 uA, rhigh because its -2300 ppm/K cancels its wcs corner at slow_hot
-
-* PMOS mirror
-xp0 ptat ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; hv device because it spans the 1.8 V supply
-xp1 replica ptat VCC VCC sg13_hv_pmos w=86u l=0.5u ng=17 as=29.2p ad=29.2p ps=184u pd=184u ; 17.2 times xp0, 0.45 mA into the replica
+* PTAT current and mirror
+xref IREF ptat VCC GND ptat_reference
+xp1 replica ptat VCC VCC sg13_hv_pmos w=86u l=0.5u ng=17 as=29.2p ad=29.2p ps=184u pd=184u ; 17.2 times the reference diode, 0.45 mA into the replica
 
 * pair replica and centre-tap bias
 xqr replica rbase remit GND npn13G2 Nx=1 ; Nx=1, 0.45 mA/Nx, gm/IC 20.9/V, same density as the pair

@@ -11,14 +11,9 @@ xle emit GND inductor l=100p q=12 f0=35g cp=1f ; real input part near 50 ohm beh
 xrfeed VCC FEED GND rppd w=6u l=1.7u ; 87 ohm, drops 0.45 V at 5.5 mA
 xcfeed FEED GND cap_cmim w=40u l=40u ; 2.4 pF, T1 cold end to AC ground
 
-* PTAT cell
-xqa IREF IREF GND GND npn13G2 Nx=1 ; Nx=1, 0.1 mA/Nx, gm/IC 31.7/V, reference diode
-xqb ptat IREF widlar GND npn13G2 Nx=10 ; Nx=10 against Nx=1 at a quarter of the reference, ln(40) of delta VBE
-xrw widlar GND GND rhigh w=1u l=2.6u ; 3.8 kohm, 25 uA, rhigh because its -2300 ppm/K cancels its wcs corner at slow_hot
-
-* PMOS mirror
-xp0 ptat ptat VCC VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u ; hv device because it spans the 1.8 V supply
-xp1 replica ptat VCC VCC sg13_hv_pmos w=105u l=0.5u ng=21 as=35.7p ad=35.7p ps=224u pd=224u ; 21 times xp0, 0.5 mA into the replica
+* PTAT current and mirror
+xref IREF ptat VCC GND ptat_reference
+xp1 replica ptat VCC VCC sg13_hv_pmos w=105u l=0.5u ng=21 as=35.7p ad=35.7p ps=224u pd=224u ; 21 times the reference diode, 0.5 mA into the replica
 
 * Q1 replica and base feed
 xqr replica rbase remit GND npn13G2 Nx=1 ; Nx=1, 0.55 mA/Nx, same density as Q1, one tenth of its current

@@ -34,7 +34,8 @@ xt2 t2_pp VCC t2_pn t2_sp t2_ct t2_sn transformer lp=1.2n ls=280p k=0.48 cp=10f 
 * VGA and its steering driver
 xwire_vga_p t2_sp vga_inp wire
 xwire_vga_n t2_sn vga_inn wire
-xvga vga_inp vga_inn t2_ct vga_outp vga_outn VCC GND IREF_VGA
+xvga_bias vga_inp vga_inn t2_ct VCC GND IREF_VGA vga_bias
+xvga vga_inp vga_inn vga_outp vga_outn VCC GND
 + p1 n1 d1 p2 n2 d2 p3 n3 d3 p6 n6 d6 vga_array
 xdriver EN0 EN1 EN2 EN3 SGN0 SGN1 SGN2 SGN3 p1 n1 d1 p2 n2 d2 p3 n3 d3 p6 n6 d6 VCC VDD_LV GND vga_driver
 xwire_t3_p vga_outp t3_pp wire
