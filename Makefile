@@ -8,7 +8,7 @@ BENCHES = sparam noise steps receive power compression droop offset rtlcheck sel
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps rtl rtlcheck probes test typical signoff records crossings sizing clean
+.PHONY: all build deps rtl rtlcheck probes test typical signoff records crossings blocks selftest-faults sizing clean
 
 all: build
 
@@ -85,6 +85,27 @@ crossings: build deps build/probes/driver.sp
 	cp build/records/crossings.log doc/records/crossings.log
 	cp build/records/crossings/spec/table.md doc/records/crossings.md
 	$(PYTHON) doc/crossings_summary.py build/records/crossings/spec --corners $(CROSSINGS) --output doc/records/crossings_blocks.md
+
+# Block benches of the chain and detector at every corner, recorded in doc/records
+BLOCK_BENCHES = chain_bias chain_stages detector_input detector_law
+
+blocks: build deps
+	@mkdir -p doc/records build/records
+	$(SIGNOFF) sim benches/blocks/blocks.toml $(BLOCK_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/records/blocks > build/records/blocks.log 2>&1; \
+	  echo "exit status $$?" >> build/records/blocks.log
+	cp build/records/blocks.log doc/records/blocks.log
+
+# Planted single-unit faults through the transistor self-test at typical and
+# slow_hot, three faults at a time, recorded whether caught or missed
+SELFTEST_FAULTS = $(sort $(wildcard tests/faults/selftest/*.patch))
+
+selftest-faults: build deps
+	@mkdir -p doc/records build/selftest_faults
+	$(PYTHON) benches/selftest_faults.py $(SELFTEST_FAULTS) --corners typical,slow_hot --parallel 3 \
+	  --output doc/records/selftest_faults.md > build/selftest_faults/run.log 2>&1; \
+	  echo "exit status $$?" >> build/selftest_faults/run.log
+	cp build/selftest_faults/run.log doc/records/selftest_faults.log
 
 # Thin-oxide probes of the steering driver's block deck, on the driver and array alone
 build/probes/driver.sp: benches/blocks/driver.sp circuits/oshbeam.sp circuits/vga_driver.sp circuits/vga_array.sp measure/probes.py
