@@ -8,11 +8,11 @@ BENCHES = sparam noise steps receive power compression droop offset rtlcheck sel
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps rtl rtlcheck probes test typical signoff records crossings blocks selftest-faults sizing clean
+.PHONY: all build deps rtl rtlcheck probes layout test typical signoff records crossings blocks selftest-faults sizing clean
 
 all: build
 
-build: rtl probes
+build: rtl probes layout
 
 # Python packages that the measurement code and the tests import
 deps: build/requirements.stamp
@@ -28,6 +28,13 @@ rtl: build/rtl/selftest.vvp
 build/rtl/selftest.vvp: rtl/selftest.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Drawn VGA unit array
+layout: build/gds/vga_array.gds
+
+build/gds/vga_array.gds: layout/vga_array.py build/requirements.stamp
+	@mkdir -p $(@D)
+	$(PYTHON) layout/vga_array.py --output $@
 
 # Self-checking logic testbench with planted unit faults
 rtlcheck:
