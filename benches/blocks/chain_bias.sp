@@ -2,6 +2,7 @@ Receive chain bias currents
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/mission.inc
+.include $ROOT/benches/signs.inc
 
 * ports, 50 ohm each
 rport1 rfin 0 50

@@ -2,6 +2,7 @@ Receive chain stage by stage at maximum magnitude
 .include $ROOT/circuits/oshbeam.sp
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/mission.inc
+.include $ROOT/benches/signs.inc
 
 * ports, 50 ohm each, source EMF of 1 V
 vport1 src1 0 dc 0 ac 1
