@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-build: rtl probes layout
+build: rtl layout probes
 
 # Python packages that the measurement code and the tests import
 deps: build/requirements.stamp
@@ -43,13 +43,20 @@ rtlcheck:
 	vvp -n build/rtl/selftest_tb.vvp
 
 # Device-voltage probes of the transient benches
+# The chain benches simulate the extracted array, so its devices are probed under
+# their extracted names.
+PROBE_CELLS = $(filter-out circuits/vga_array.sp,$(CELLS)) build/extracted/vga_array.spice
+
 probes: build/probes/receive.sp build/probes/selftest.sp
 
-build/probes/receive.sp: benches/receive.sp $(CELLS) measure/probes.py
-	$(PYTHON) -m measure.probes $< $(CELLS) --output $@
+build/probes/receive.sp: benches/receive.sp $(PROBE_CELLS) measure/probes.py
+	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --output $@
 
-build/probes/selftest.sp: benches/selftest.sp $(CELLS) measure/probes.py
-	$(PYTHON) -m measure.probes $< $(CELLS) --thin-oxide --output $@ --save build/probes/selftest_save.sp
+build/probes/selftest.sp: benches/selftest.sp $(PROBE_CELLS) measure/probes.py
+	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --thin-oxide --output $@ --save build/probes/selftest_save.sp
+
+build/extracted/vga_array.spice: build/gds/vga_array.gds circuits/vga_array.sp signoff/vga_array.toml
+	$(SIGNOFF) extract signoff/vga_array.toml vga_array
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -37,7 +37,24 @@ xwire_vga_n t2_sn vga_inn wire
 xvga_bias vga_inp vga_inn t2_ct VCC GND IREF_VGA vga_bias
 xvga vga_inp vga_inn vga_outp vga_outn VCC GND
 + p1 n1 d1 p2 n2 d2 p3 n3 d3 p6 n6 d6 vga_array
-xdriver EN0 EN1 EN2 EN3 SGN0 SGN1 SGN2 SGN3 p1 n1 d1 p2 n2 d2 p3 n3 d3 p6 n6 d6 VCC VDD_LV GND vga_driver
+xdriver EN0 EN1 EN2 EN3 SGN0 SGN1 SGN2 SGN3 p1_drive n1_drive d1_drive p2_drive n2_drive d2_drive
++ p3_drive n3_drive d3_drive p6_drive n6_drive d6_drive VCC VDD_LV GND vga_driver
+
+* steering routes from the driver to the array's line ends
+xwire_p1 p1_drive p1 wire
+xwire_n1 n1_drive n1 wire
+xwire_d1 d1_drive d1 wire
+xwire_p2 p2_drive p2 wire
+xwire_n2 n2_drive n2 wire
+xwire_d2 d2_drive d2 wire
+xwire_p3 p3_drive p3 wire
+xwire_n3 n3_drive n3 wire
+xwire_d3 d3_drive d3 wire
+xwire_p6 p6_drive p6 wire
+xwire_n6 n6_drive n6 wire
+xwire_d6 d6_drive d6 wire
+
+* VGA output to T3
 xwire_t3_p vga_outp t3_pp wire
 xwire_t3_n vga_outn t3_pn wire
 xt3 t3_pp VCC t3_pn t3_sp VCC t3_sn transformer lp=280p ls=1.28n k=0.34 cp=20f cs=20f cps=6f

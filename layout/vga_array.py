@@ -18,7 +18,7 @@ HEATRES = (52, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-PIN = {1: (8, 2), 4: (50, 2)}
+PIN = {1: (8, 2), 4: (50, 2), 5: (67, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 VIA_SIZE = 0.19
 PAD = 0.2
@@ -26,27 +26,38 @@ PAD = 0.2
 # Floor plan (um)
 COLUMN = 7.2        # npn13G2 pitch, 0.5 um between the kit cells' pSD rings
 CELL = 2 * COLUMN
-ROW = 7.8
-ROWS = 4            # input pair, then steering to P, N and D
+ROW_Y = (0.0, 7.8, 16.8, 25.2)  # input pair, then steering to VCC, OUTP and OUTN
+ORIENT = (1, 1, 1, -1)          # the OUTN row is mirrored, so that its collectors face the OUTP row's
 COLLECTOR_Y = 1.13  # collector and base strips of the kit's npn13G2
 BASE_Y = -1.14
 TRACK = 1.6         # internal node and emitter lead, off the device axis
-OUTPUT_TRACKS = {1: 2.5, 2: 1.5, 3: 0.0}  # collector risers on Metal5, outward from the device axis
 RESISTOR_BOTTOM = -5.44
 RAIL = (-8.0, -6.6)
 TAP_ACTIV = (-7.7, -6.9)
 
 # Cell order about the centre, unit 0 for a dummy
 ORDER = [0, 6, 3, 6, 2, 6, 3, 1, 6, 2, 6, 3, 6, 0]
+UNITS = (1, 2, 3, 6)
+DUMMY_SLOT = 6
 
-# Metal4 bus lines, offsets from their row's devices
-# Ground lines flank INP and INN, and VCC and ground flank OUTP and OUTN, so that each
-# side of a pair sees the same neighbours.
-INPUT_LINES = {"shield": -1.1, "INP": -1.8, "INN": -2.5, "GND": -3.2}
-STEERING_LINES = {1: -1.8, 2: -2.5, 3: -3.2, 6: -3.9, 0: -4.6}
-LINE_WIDTH = 0.4
-OUTPUT_LINES = {"VCC": (5.0, 1.5), "OUTP": (7.0, 1.5), "OUTN": (9.0, 1.5), "GND": (10.75, 1.0)}
-GROUND = ("GND", "shield")
+# Steering rows above the input pair: base lines of the left and the right device
+# The right device of the OUTP row is steered by N and that of the OUTN row by P, so
+# that every collector of a row goes to one output and no collector wire crosses another.
+STEERING_ROWS = {1: ("D", "D"), 2: ("P", "N"), 3: ("N", "P")}
+COLLECTOR_NETS = {1: "VCC", 2: "OUTP", 3: "OUTN"}
+COLLECTOR_METAL = {1: 4, 2: 5, 3: 5}
+
+# Bus lines
+# Base lines run beside their row, on the side away from its collectors. The OUTP and
+# OUTN lines run on Metal5 straight over the collectors of their rows, and VCC on Metal4.
+# No grounded line runs beside an input or output line, because every neighbour adds
+# to its load.
+INPUT_LINES = {"INP": -1.7, "INN": -5.0}
+FIRST_LINE = 1.8
+LINE_PITCH = 0.7
+LINE_WIDTH = 0.3
+OUTPUT_WIDTH = 0.8
+JUMPER_PITCH = 0.6  # Metal3 jumpers that join the P and N lines of the two output rows
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -98,8 +109,8 @@ def unit_cell(npn, resistor):
         outer, inner = x + side * TRACK, x - side * TRACK
 
         # place the devices
-        for row in range(ROWS):
-            cell.add(gdstk.Reference(npn, (x, row * ROW)))
+        for y, orient in zip(ROW_Y, ORIENT):
+            cell.add(gdstk.Reference(npn, (x, y), x_reflection=orient < 0))
         cell.add(gdstk.Reference(resistor, (outer - 0.5, RESISTOR_BOTTOM)))
 
         # run the emitter down to its resistor, and the resistor to the rail
@@ -113,31 +124,26 @@ def unit_cell(npn, resistor):
         cut(cell, 1, x, COLLECTOR_Y)
         box(cell, METAL[2], x + side * 0.4, 1.01, inner - side * 0.25, 1.36)
         cut(cell, 2, inner, 1.185)
-        box(cell, METAL[3], inner - 0.2, 0.985, inner + 0.2, (ROWS - 1) * ROW + 0.3)
+        box(cell, METAL[3], inner - 0.2, 0.985, inner + 0.2, ROW_Y[-1] + 0.3)
 
         # lift the bases to Metal3
-        for row in range(ROWS):
-            y = row * ROW + BASE_Y
-            cut(cell, 1, x, y)
-            box(cell, METAL[2], x - 0.4, y - 0.22, x + 0.4, y + 0.12)
-            cut(cell, 2, x, y)
-            box(cell, METAL[3], x - PAD, y - PAD, x + PAD, y + PAD)
+        for y, orient in zip(ROW_Y, ORIENT):
+            base = y + orient * BASE_Y
+            cut(cell, 1, x, base)
+            box(cell, METAL[2], x - 0.4, base - orient * 0.22, x + 0.4, base + orient * 0.12)
+            cut(cell, 2, x, base)
+            box(cell, METAL[3], x - PAD, base - PAD, x + PAD, base + PAD)
 
-        # join the steering emitters to the internal node, lift their collectors to Metal5
-        for row in range(1, ROWS):
-            y = row * ROW
+        # join the steering emitters to the internal node, lift their collectors to their bus
+        for row in STEERING_ROWS:
+            y, orient = ROW_Y[row], ORIENT[row]
             box(cell, METAL[2], x - side * 0.9, y - 0.3, inner - side * 0.25, y + 0.3)
             cut(cell, 2, inner, y)
-            cut(cell, 1, x, y + COLLECTOR_Y)
-            box(cell, METAL[2], x - 0.4, y + 1.01, x + 0.4, y + 1.36)
-            stack(cell, x, y + COLLECTOR_Y, 2, 5)
+            collector = y + orient * COLLECTOR_Y
+            cut(cell, 1, x, collector)
+            box(cell, METAL[2], x - 0.25, collector - orient * 0.12, x + 0.25, collector + orient * 0.23)
+            stack(cell, x, collector, 2, COLLECTOR_METAL[row])
     return cell
-
-
-def riser(x, row):
-    """Metal5 track of the collector in `row`, kept off the internal node on the inner side."""
-    side = 1 if x > 0 else -1
-    return x + side * OUTPUT_TRACKS[row]
 
 
 def main(argv=None):
@@ -158,14 +164,15 @@ def main(argv=None):
 
     count = len(ORDER)
     half_span = count * CELL / 2
-    line_end = half_span + 0.7
     ground_x = half_span + 1.7
     ground_end = ground_x + 1.0
-    top_row = (ROWS - 1) * ROW
-    riser_top = top_row + OUTPUT_LINES["GND"][0] + OUTPUT_LINES["GND"][1] / 2
+    centres = [(index - (count - 1) / 2) * CELL for index in range(count)]
+    active = max(abs(centre) for centre, unit in zip(centres, ORDER) if unit)
+    dummy = min(abs(centre) for centre, unit in zip(centres, ORDER) if not unit)
+    line_end = active + COLUMN / 2 + 1.0
+    segment_start = dummy - COLUMN / 2 - 1.0
 
     # place the cells
-    centres = [(index - (count - 1) / 2) * CELL for index in range(count)]
     for centre in centres:
         top.add(gdstk.Reference(cell, (centre, 0)))
 
@@ -179,68 +186,78 @@ def main(argv=None):
         x = -ground_end + 0.5 + contact * 0.5
         box(top, CONT, x - 0.08, tap_y - 0.08, x + 0.08, tap_y + 0.08)
 
-    # draw the Metal4 bus lines
-    lines = {}
-    for name, offset in INPUT_LINES.items():
-        lines[(0, name)] = offset
-    for row, prefix in ((1, "P"), (2, "N"), (3, "D")):
-        for unit, offset in STEERING_LINES.items():
-            lines[(row, f"{prefix}{unit}" if unit else "GND")] = row * ROW + offset
-    for (row, name), y in lines.items():
-        end = ground_end if name in GROUND else line_end
-        box(top, METAL[4], -end, y - LINE_WIDTH / 2, end, y + LINE_WIDTH / 2)
-    for name, (offset, width) in OUTPUT_LINES.items():
-        y = top_row + offset
-        lines[("out", name)] = y
-        end = ground_end if name in GROUND else line_end
-        box(top, METAL[4], -end, y - width / 2, end, y + width / 2)
+    # collect the bus lines: height, width and metal, by row and net
+    buses = {}
+    for name, y in INPUT_LINES.items():
+        buses[(0, name)] = (y, LINE_WIDTH, 4)
+    for row, prefixes in STEERING_ROWS.items():
+        names = [f"{prefix}{unit}" for unit in UNITS for prefix in dict.fromkeys(prefixes)]
+        for index, name in enumerate(names):
+            offset = FIRST_LINE + index * LINE_PITCH
+            buses[(row, name)] = (ROW_Y[row] - ORIENT[row] * offset, LINE_WIDTH, 4)
+        collector = ROW_Y[row] + ORIENT[row] * COLLECTOR_Y
+        buses[(row, COLLECTOR_NETS[row])] = (collector, OUTPUT_WIDTH, COLLECTOR_METAL[row])
+    top_edge = max(y + width / 2 for y, width, level in buses.values())
 
-    # strap the rail to every ground line at both ends
+    # join the base lines of the two output rows at both ends, between the last active cell and the dummy
+    shared = sorted({name for row, name in buses if row == 2} & {name for row, name in buses if row == 3})
+    jumpers = {name: line_end + 0.2 + index * JUMPER_PITCH for index, name in enumerate(shared)}
+    base_end = max(jumpers.values()) + 0.35
+    for name, offset in jumpers.items():
+        low, high = buses[(2, name)][0], buses[(3, name)][0]
+        for side in (-1, 1):
+            box(top, METAL[3], side * offset - 0.15, low - 0.2, side * offset + 0.15, high + 0.2)
+            cut(top, 3, side * offset, low)
+            cut(top, 3, side * offset, high)
+
+    # draw each bus over the active cells, and a grounded piece of it under each dummy
+    for (row, name), (y, width, level) in buses.items():
+        end = base_end if name in jumpers else line_end
+        box(top, METAL[level], -end, y - width / 2, end, y + width / 2)
+        for side in (-1, 1):
+            box(top, METAL[level], side * segment_start, y - width / 2, side * ground_end, y + width / 2)
+
+    # strap the rail to every grounded piece at both ends
     for side in (-1, 1):
         x0, x1 = side * ground_x, side * ground_end
-        box(top, METAL[3], x0, RAIL[0], x1, riser_top)
+        box(top, METAL[3], x0, RAIL[0], x1, top_edge)
         box(top, METAL[2], x0, RAIL[0], x1, RAIL[1])
         middle = (x0 + x1) / 2
         for y in (RAIL[0] + 0.45, RAIL[0] + 0.95):
             for dx in (-0.25, 0.25):
                 cut(top, 1, middle + dx, y)
                 cut(top, 2, middle + dx, y)
-        for (row, name), y in lines.items():
-            if name in GROUND:
-                for dx in (-0.25, 0.25):
-                    cut(top, 3, middle + dx, y)
+        for y, width, level in buses.values():
+            # One Metal4 pad spans both stacks, because two would leave a notch under 0.21 um.
+            for dx in (-0.25, 0.25):
+                stack(top, middle + dx, y, 3, level)
+            box(top, METAL[4], middle - 0.45, y - PAD, middle + 0.45, y + PAD)
 
-    # tap each cell onto its buses
+    # tap each cell's bases onto their lines
+    # A dummy taps the same heights as an active cell, where the bus is a grounded piece.
     for centre, unit in zip(centres, ORDER):
-        for side in (-1, 1):
+        slot = unit or DUMMY_SLOT
+        for index, side in enumerate((-1, 1)):
             x = centre + side * COLUMN / 2
-            bases = {0: ("INP" if side < 0 else "INN") if unit else "GND"}
-            for row, prefix in ((1, "P"), (2, "N"), (3, "D")):
-                bases[row] = f"{prefix}{unit}" if unit else "GND"
+            bases = {0: "INP" if side < 0 else "INN"}
+            for row, prefixes in STEERING_ROWS.items():
+                bases[row] = f"{prefixes[index]}{slot}"
             for row, name in bases.items():
-                y = lines[(row, name)]
-                box(top, METAL[3], x - 0.15, y - 0.2, x + 0.15, row * ROW + BASE_Y)
+                y = buses[(row, name)][0]
+                base = ROW_Y[row] + ORIENT[row] * BASE_Y
+                reach = 0.2 if base < y else -0.2
+                box(top, METAL[3], x - 0.15, y + reach, x + 0.15, base)
                 cut(top, 3, x, y)
-            collectors = {1: "OUTP" if side < 0 else "OUTN", 2: "OUTN" if side < 0 else "OUTP", 3: "VCC"}
-            for row, name in collectors.items():
-                track = riser(x - centre, row) + centre
-                y = row * ROW + COLLECTOR_Y
-                box(top, METAL[5], min(x, track) - 0.2, y - 0.2, max(x, track) + 0.2, y + 0.2)
-                box(top, METAL[5], track - 0.2, y - 0.2, track + 0.2, riser_top)
-                target = lines[("out", name if unit else "GND")]
-                for dy in (-0.205, 0.205):
-                    cut(top, 4, track, target + dy)
 
     # label the ports at the centre
     # The deck merges pins with their metal, so a pin spans its line's whole width.
-    widths = {("out", name): width for name, (offset, width) in OUTPUT_LINES.items()}
-    for key, y in lines.items():
-        name = key[1]
-        if name in GROUND:
+    labelled = set()
+    for (row, name), (y, width, level) in buses.items():
+        if name in labelled:
             continue
-        half = widths.get(key, LINE_WIDTH) / 2
-        box(top, PIN[4], -0.5, y - half, 0.5, y + half)
-        top.add(gdstk.Label(name, (0, y), layer=PIN[4][0], texttype=PIN[4][1]))
+        labelled.add(name)
+        box(top, PIN[level], -0.5, y - width / 2, 0.5, y + width / 2)
+        top.add(gdstk.Label(name, (0, y), layer=PIN[level][0], texttype=PIN[level][1]))
     ground_y = sum(RAIL) / 2
     box(top, PIN[1], -0.5, RAIL[0], 0.5, RAIL[1])
     top.add(gdstk.Label("GND", (0, ground_y), layer=PIN[1][0], texttype=PIN[1][1]))
