@@ -100,8 +100,9 @@ crossings: build deps build/probes/driver.sp
 	cp build/records/crossings/spec/table.md doc/records/crossings.md
 	$(PYTHON) doc/crossings_summary.py build/records/crossings/spec --corners $(CROSSINGS) --output doc/records/crossings_blocks.md
 
-# Block benches of the chain and detector at every corner, recorded in doc/records
-BLOCK_BENCHES = chain_bias chain_stages detector_input detector_law
+# Block benches of the chain, the detector and the kit inverter at every corner,
+# recorded in doc/records
+BLOCK_BENCHES = chain_bias chain_stages detector_input detector_law cell_overshoot
 
 blocks: build deps
 	@mkdir -p doc/records build/records

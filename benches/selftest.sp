@@ -30,7 +30,32 @@ alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d w
 * Logic outputs
 .model dac_lv dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} input_load=1e-15 t_rise=50p t_fall=50p)
 abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
-+ [en3 en2 en1 en0 sgn3 sgn2 sgn1 sgn0 tone_on track_zero track_one share autozero latch so done] dac_lv
++ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done] dac_lv
+
+* Pin drive
+* Each logic output reaches its pin through a cell's output resistance and a
+* short route, so a cell input's Miller current moves the pin as it would on chip.
+.subckt logic_pin out pin
+rsource out pin 1k
+cwire pin 0 20f
+.ends logic_pin
+xpin_en3 en3_logic en3 logic_pin
+xpin_en2 en2_logic en2 logic_pin
+xpin_en1 en1_logic en1 logic_pin
+xpin_en0 en0_logic en0 logic_pin
+xpin_sgn3 sgn3_logic sgn3 logic_pin
+xpin_sgn2 sgn2_logic sgn2 logic_pin
+xpin_sgn1 sgn1_logic sgn1 logic_pin
+xpin_sgn0 sgn0_logic sgn0 logic_pin
+xpin_tone_on tone_on_logic tone_on logic_pin
+xpin_track_zero track_zero_logic track_zero logic_pin
+xpin_track_one track_one_logic track_one logic_pin
+xpin_share share_logic share logic_pin
+xpin_autozero autozero_logic autozero logic_pin
+xpin_latch latch_logic latch logic_pin
+
+* A flop input and its route load CMP
+ccmp cmp 0 10f
 
 * Test tone, 0 dBm available from 50 ohm: 0.632 V EMF
 vtone tone_src 0 dc 0 sin(0 0.6325 35g)

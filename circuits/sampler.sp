@@ -9,6 +9,15 @@ xinv_one one_lv_b one_lv VDD_LV GND sg13g2_inv_1
 xbuf_share share_lv SHARE VDD_LV GND sg13g2_buf_1
 xinv_share share_lv_b share_lv VDD_LV GND sg13g2_inv_1
 
+* Load the cell outputs
+* Each drives only small gates, so its own input edge would kick it 50 to 80 mV past the rail.
+xc_zero_lv zero_lv GND cap_cmim w=5u l=5u        $ 38 fF
+xc_zero_lv_b zero_lv_b GND cap_cmim w=5u l=5u
+xc_one_lv one_lv GND cap_cmim w=5u l=5u
+xc_one_lv_b one_lv_b GND cap_cmim w=5u l=5u
+xc_share_lv share_lv GND cap_cmim w=5u l=5u
+xc_share_lv_b share_lv_b GND cap_cmim w=5u l=5u
+
 * Level shifters to VCC for the switch gates
 * Thick-oxide switches with a 1.8 V gate avoid the thin-oxide gate tunnelling that dominates droop at fast_hot
 xls_zero zero_lv zero_lv_b zero_on zero_off VCC GND sampler_shifter

@@ -194,6 +194,17 @@ Inline comments and ``$ROOT``
    The probe generator first took ``$ROOT`` in an include line for an inline
    comment. Only a ``$`` followed by white space now starts a comment.
 
+Logic pins driven without source resistance
+   The self-test and core benches first drove the logic-facing pins straight
+   from the XSPICE bridges, which hold a pin exactly at its level, so a pin
+   moved by a cell's Miller current could not be seen. Each pin is now driven
+   through 1 kohm and 20 fF of route, as a logic cell's output would.
+
+Floating sign pins in the chain block benches
+   The chain_bias and chain_stages decks left the sign pins of the steering
+   driver unconnected, and their operating point failed at fast_hot. Both
+   decks now include the same sign and enable sources as the chain benches.
+
 Self-test at 400 MHz
 --------------------
 
@@ -311,13 +322,27 @@ Decode cell below ground
    together, the cell's inner stacked node was left 0.3 V below ground. The
    decode moved into the thick-oxide level shifters (two series pull-downs
    set a line, two parallel ones clear it), so the thin-oxide side holds only
-   buffers and inverters.
+   buffers and inverters. The shifters were later removed (see "Level
+   shifters too slow at slow_hot").
 
 HIGH shorted to LOW during a code change
    Both line switches conducted while a line changed, so LOW rose 25 to 30 mV
    and took nanoseconds to recover. Each switch gate is now driven from the
    shifter side that falls first when that switch must open, and a 5.4 pF
    capacitor between HIGH and LOW carries the charge that a change moves.
+   The capacitor stays, while the shifters were later removed.
+
+Level shifters too slow at slow_hot
+   The 1.8 V level shifters, whose thick-oxide nmos had only VDD_LV of gate
+   drive, took about 1.5 ns at slow_hot before a line switch moved, and the
+   slowest steering line settled in 2.6 ns there. The line switches are now
+   thick-oxide pmos whose gates swing 0 to VDD_LV straight from the input
+   cells. An on switch has its whole source level (1.2 to 1.6 V) as gate
+   drive, and an off switch at most 0.38 V, below its threshold at every
+   corner. A line goes high through two series switches (enable and sign)
+   and low through either of two parallel ones. In the driver block bench on
+   the schematic the slowest line settles to 10 mV in 1.93 ns at slow_hot,
+   1.94 ns at fast_hot and 1.63 ns at fast_cold.
 
 Steering driver on a lowered cell rail
    Running the driver's standard cells from a rail at 0.92 VDD_LV kept their
@@ -325,7 +350,7 @@ Steering driver on a lowered cell rail
    to 0.95 V at the slow corners, where the slowest line then took 4.9 ns.
    The cells run from VDD_LV again (2.6 ns at slow_hot).
 
-Null decided "above" at slow_hot (open)
+Null decided "above" at slow_hot
    In the CI run of 1152572 the null -6+3+2+1 read 0.57 mV at slow_hot
    against a threshold of 2.7 mV and was decided "above". At that corner a
    code takes about 2.6 ns through the steering driver, 1.5 ns through the
@@ -335,12 +360,36 @@ Null decided "above" at slow_hot (open)
    preamp. A faster level shifter in the steering driver, or units whose
    line switches are sized to switch together, would remove it without
    lengthening the bench.
+   With the line switches driven straight from VDD_LV (see "Level shifters
+   too slow at slow_hot") the self-test passes at every corner in the run
+   above, and unit 1 reads 12.9 mV at slow_hot.
 
 Standard-cell ringing at the fast corners (open)
-   A kit cell driven with 50 ps edges rings 50 to 90 mV past its rails. At
-   the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, so the
-   cells of the driver, sampler and comparator reach 1.38 to 1.40 V there.
-   The row selftest_thin_oxide is listed as pending at those corners.
+   At the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, so a
+   node driven high already sits at the limit, and the Miller charge of a
+   cell's own input edge lifts its output past it. Three changes were made:
+
+   1. The steering driver's cells ran from a rail at 0.92 VDD_LV. This kept
+      them below 1.32 V but slowed the level shifters at slow_hot, and was
+      undone.
+   2. The comparator's switch and latch gate drives and the decide edges
+      into its SR latch are filtered through rppd and MIM capacitors. In the
+      CI run of 1152572, which had them, the worst device still reached
+      1.401 V at fast_cold and 1.383 V at fast_hot.
+   3. Every lightly loaded cell output in the driver, sampler and comparator
+      carries 38 fF, the SR latch reaches the output cell through 6.5 kohm and
+      10 fF, and the benches drive the logic pins through 1 kohm and 20 fF, as
+      a logic cell would. In the self-test run of this design at five
+      corners (signoff sim, extracted array) the worst device is the LATCH
+      pin's input cell, at 1.361 V at fast_cold and 1.354 V at fast_hot.
+
+   The cell_overshoot block bench shows why no edge filter can close the
+   gap. A kit inverter loaded by 38 fF overshoots VDD_LV by 16.7 mV with a
+   50 ps input edge, 9.1 mV with 200 ps, 2.6 mV with 1 ns and still 0.6 mV
+   with 4 ns at fast_cold. The row can be met only with the thin-oxide
+   circuits on an internal rail below 1.32 V by more than their overshoot,
+   a change to the supply plan that costs headroom at 1.08 V. It stays
+   pending with its best figure.
 
 Detector mismatch (open)
    The kit draws a 10% area mismatch for every npn13G2 instance whatever its
@@ -359,3 +408,31 @@ Supply current over the corners
    sheet resistance of those cells at wcs and bcs and from the supply. A
    cell whose resistor has a smaller process spread would narrow it, at the
    cost of gain margin at slow_hot, and has not been tried.
+
+Drawn array
+-----------
+
+Bus loads moved out of the schematic
+   Taking the estimated bus capacitors out of the array's schematic when
+   vga_bias was split moved the chain's S21 at typical from 19.36 to 22.56 dB
+   (least to largest in band) to 18.29 to 19.08 dB, because T3's primary is
+   tuned against the array's output capacitance. Every chain bench now
+   simulates the extracted array, which gives 19.96 to 24.41 dB at typical
+   (signoff sim of the sparam bench).
+
+Output lines too heavily loaded in the first layout
+   The first drawn array ran OUTP and OUTN on Metal3 beside the VCC risers of
+   the dump devices, and extraction gave 148 fF on OUTP, 73 fF of it to OUTN.
+   The chain's least S21 at typical fell to 2.8 dB and its peak rose to 30.2 dB,
+   because T3 was detuned far below the band. Shields between the lines and
+   the risers brought the output lines only to 93 fF. The array was drawn
+   again with OUTP and OUTN on Metal5 straight over the steering collectors,
+   which leaves 24.7 fF of effective load on each output and 20.6 and 24.2 fF
+   on INP and INN.
+
+Steering line load
+   The extracted steering lines carry 86 to 96 fF each (44 fF between P1 and
+   N1), more than the schematic's estimate, and slowed the steering driver's
+   edges at slow_hot. The routes between the driver and the array are
+   estimated as wire models at the top level.
+

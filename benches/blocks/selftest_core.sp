@@ -35,7 +35,32 @@ alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d w
 * Logic outputs
 .model dac_lv dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} input_load=1e-15 t_rise=50p t_fall=50p)
 abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
-+ [en3 en2 en1 en0 sgn3 sgn2 sgn1 sgn0 tone_on track_zero track_one share autozero latch so done] dac_lv
++ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done] dac_lv
+
+* Pin drive
+* Each logic output reaches its pin through a cell's output resistance and a
+* short route, so a cell input's Miller current moves the pin as it would on chip.
+.subckt logic_pin out pin
+rsource out pin 1k
+cwire pin 0 20f
+.ends logic_pin
+xpin_en3 en3_logic en3 logic_pin
+xpin_en2 en2_logic en2 logic_pin
+xpin_en1 en1_logic en1 logic_pin
+xpin_en0 en0_logic en0 logic_pin
+xpin_sgn3 sgn3_logic sgn3 logic_pin
+xpin_sgn2 sgn2_logic sgn2 logic_pin
+xpin_sgn1 sgn1_logic sgn1 logic_pin
+xpin_sgn0 sgn0_logic sgn0 logic_pin
+xpin_tone_on tone_on_logic tone_on logic_pin
+xpin_track_zero track_zero_logic track_zero logic_pin
+xpin_track_one track_one_logic track_one logic_pin
+xpin_share share_logic share logic_pin
+xpin_autozero autozero_logic autozero logic_pin
+xpin_latch latch_logic latch logic_pin
+
+* A flop input and its route load CMP
+ccmp cmp_a 0 10f
 
 * Delay the code by 1 ns, as the steering driver and the detector do
 * The comparator latches on the edge that applies the next code, so an instant stand-in would be wrong.
@@ -88,7 +113,7 @@ save vlv#branch autozero cmp_a det det_src done latch share so thr track_one tra
 + xcmp.bias_p xcmp.clock_b xcmp.clock_drive xcmp.decide_n xcmp.decide_p xcmp.gate1n xcmp.gate1p
 + xcmp.gate2n xcmp.gate2p xcmp.gate3n xcmp.gate3p xcmp.gate4n xcmp.gate4p xcmp.latch_lv xcmp.latch_n
 + xcmp.latch_p xcmp.out1n xcmp.out1p xcmp.out2n xcmp.out2p xcmp.out3n xcmp.out3p xcmp.out4n
-+ xcmp.out4p xcmp.q xcmp.q_b xcmp.reset xcmp.set xcmp.side_n xcmp.side_p xcmp.tail1 xcmp.tail2
++ xcmp.out4p xcmp.q xcmp.q_b xcmp.q_slow xcmp.reset xcmp.set xcmp.side_n xcmp.side_p xcmp.tail1 xcmp.tail2
 + xcmp.tail3 xcmp.tail4 xcmp.tail_latch xcmp.xbuf_az.net1 xcmp.xbuf_az_out.net1 xcmp.xbuf_latch.net1
 + xcmp.xbuf_out.net1 xsampler.one_lv xsampler.one_lv_b xsampler.share_lv xsampler.share_lv_b
 + xsampler.xbuf_one.net1 xsampler.xbuf_share.net1 xsampler.xbuf_zero.net1 xsampler.zero_lv
@@ -210,10 +235,10 @@ let vlv_xinv_q_b_xp0 = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.q)), v(vdd_l
 let vlv_xn_set = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.set)), ground) - min(min(v(xcmp.q_b), v(xcmp.set)), ground)))
 let vlv_xn_reset = vecmax(window * (max(max(v(xcmp.q), v(xcmp.reset)), ground) - min(min(v(xcmp.q), v(xcmp.reset)), ground)))
 let vlv_xn_clear = vecmax(window * (max(max(v(xcmp.q), v(xcmp.az_gate_out)), ground) - min(min(v(xcmp.q), v(xcmp.az_gate_out)), ground)))
-let vlv_xbuf_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), ground) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), ground)))
+let vlv_xbuf_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), ground) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), ground)))
 let vlv_xbuf_out_xn1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), ground) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), ground)))
 let vlv_xbuf_out_xp1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv)) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv))))
-let vlv_xbuf_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv)) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv))))
+let vlv_xbuf_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), v(vdd_lv)) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), v(vdd_lv))))
 let vlv_sampler_xbuf_zero_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_zero.net1), v(track_zero)), ground) - min(min(v(xsampler.xbuf_zero.net1), v(track_zero)), ground)))
 let vlv_sampler_xbuf_zero_xn1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground)))
 let vlv_sampler_xbuf_zero_xp1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv)) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv))))
