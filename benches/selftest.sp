@@ -122,5 +122,8 @@ echo "pass = $&pass"
 
 * Find the largest device voltages
 .include $ROOT/build/probes/selftest.sp
+
+* Print the analysis CPU time, for the datasheet's run-time table
+rusage time
 .endc
 .end
