@@ -6,13 +6,6 @@ xbuf_az az_in AUTOZERO VDD_LV GND sg13g2_buf_1
 xbuf_latch latch_lv LATCH VDD_LV GND sg13g2_buf_1
 xinv_clock clock_drive latch_lv VDD_LV GND sg13g2_inv_2
 
-* Load the cell outputs
-* A cell output that drives only a gate or a filter resistor is kicked 50 to 80 mV past
-* its rail by the Miller charge of its own input edge; 38 fF cuts that to about 15 mV.
-xc_az_in az_in GND cap_cmim w=5u l=5u
-xc_latch_lv latch_lv GND cap_cmim w=5u l=5u
-xc_clock_drive clock_drive GND cap_cmim w=5u l=5u
-
 * Filter the switch and latch gate drives
 * A bare cell output rings up to 60 mV past the rails at the fast corners.
 * The filters use rppd, whose small spread keeps the slow corners fast.
@@ -29,7 +22,6 @@ xc_gate_out az_gate_out GND cap_cmim w=2.6u l=2.6u
 xr_delay az_in az_slow GND rppd w=0.5u l=6.3u        $ 3.3 kohm
 xc_delay az_slow GND cap_cmim w=3.6u l=3.6u        $ 20 fF
 xbuf_az_out az_out az_slow VDD_LV GND sg13g2_buf_1
-xc_az_out az_out GND cap_cmim w=5u l=5u
 
 * Reference mirror
 * IREF is fed from VCC, so a thick-oxide diode takes it
@@ -159,10 +151,6 @@ xinv_q_b q_b q VDD_LV GND sg13g2_inv_1
 xn_set q_b set GND GND sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u        $ overpowers the inverter pmos at ss and 1.08 V
 xn_reset q reset GND GND sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xn_clear q az_gate_out GND GND sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
-* Slow the SR latch edge into the output cell, whose inner node it kicks past the rails
-xr_out q q_slow GND rppd w=0.5u l=12.5u        $ 6.5 kohm
-xc_out q_slow GND cap_cmim w=2.6u l=2.6u        $ 10 fF
-xbuf_out OUT q_slow VDD_LV GND sg13g2_buf_1
+xbuf_out OUT q VDD_LV GND sg13g2_buf_1
 
 .ends strongarm

@@ -400,6 +400,36 @@ self-test is shown on the nominal circuit. The detector's rectifier and replica
 are single npn13G2 instances, whose 10% area mismatch is not covered by any
 run.
 
+VGA array layout
+----------------
+
+The VGA's 12 unit cells are drawn with the kit's npn13G2 and rppd cells in one
+row in the order 6, 3, 6, 2, 6, 3, 1, 6, 2, 6, 3, 6, with a dummy cell at each
+end. The centroids of units 6 and 2 fall on the centre, unit 3's a sixth of a
+cell pitch from it and unit 1's half a pitch. OUTP and OUTN run on Metal5 straight over the steering collectors, and
+every port is labelled on metal. The array is 207.0 by 40.1 um (8300.7 um²).
+It is written by ``make layout`` from ``layout/vga_array.py`` and extracted by
+``signoff extract``, and every chain bench, the self-test included, simulates
+the extracted netlist.
+
+.. image:: plots/vga_array_layout.png
+
+The plot is made by ``layout/plot_layout.py`` from the same layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted load
+     - Capacitance
+   * - OUTP, OUTN, effective load of each line
+     - 24.7 fF
+   * - INP, INN
+     - 20.6 fF, 24.2 fF
+   * - each steering line
+     - 86 to 96 fF
+
+ARRAY_STEPS_TABLE
+
 Verification run times
 ----------------------
 

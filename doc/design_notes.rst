@@ -377,11 +377,13 @@ Standard-cell ringing at the fast corners (open)
       CI run of 1152572, which had them, the worst device still reached
       1.401 V at fast_cold and 1.383 V at fast_hot.
    3. Every lightly loaded cell output in the driver, sampler and comparator
-      carries 38 fF, the SR latch reaches the output cell through 6.5 kohm and
+      carried 38 fF, the SR latch reached the output cell through 6.5 kohm and
       10 fF, and the benches drive the logic pins through 1 kohm and 20 fF, as
-      a logic cell would. In the self-test run of this design at five
-      corners (signoff sim, extracted array) the worst device is the LATCH
-      pin's input cell, at 1.361 V at fast_cold and 1.354 V at fast_hot.
+      a logic cell would. In the self-test run of that design at five corners
+      (signoff sim, extracted array) the worst device was the LATCH pin's
+      input cell, at 1.361 V at fast_cold and 1.354 V at fast_hot. The
+      comparator's part of this change was then removed (see "Comparator
+      slowed at slow_cold").
 
    The cell_overshoot block bench shows why no edge filter can close the
    gap. A kit inverter loaded by 38 fF overshoots VDD_LV by 16.7 mV with a
@@ -390,6 +392,20 @@ Standard-cell ringing at the fast corners (open)
    circuits on an internal rail below 1.32 V by more than their overshoot,
    a change to the supply plan that costs headroom at 1.08 V. It stays
    pending with its best figure.
+
+Comparator slowed at slow_cold
+   The 38 fF loads on the comparator's latch and clock cells and the RC into
+   its output cell left the latch less of its phase to regenerate before the
+   output was read. In the crossings run the core bench decided two nulls
+   "above" at slow_cold, and the offset bench read a nominal offset of
+   2.22 mV there against 0.39 mV before. Without the latch and clock loads it
+   read 0.61 mV, without the output RC 1.39 mV, and without both but with the
+   autozero cell loads 0.50 mV (offset bench at slow_cold, schematic). The
+   comparator went back to its earlier drive, while the sampler and the
+   steering driver keep their loads. The self-test then passes at every
+   corner (signoff sim at five corners, extracted array), and the worst
+   thin-oxide device is the comparator's clock inverter again, at 1.396 V at
+   fast_cold and 1.377 V at fast_hot.
 
 Detector mismatch (open)
    The kit draws a 10% area mismatch for every npn13G2 instance whatever its

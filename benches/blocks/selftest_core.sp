@@ -113,7 +113,7 @@ save vlv#branch autozero cmp_a det det_src done latch share so thr track_one tra
 + xcmp.bias_p xcmp.clock_b xcmp.clock_drive xcmp.decide_n xcmp.decide_p xcmp.gate1n xcmp.gate1p
 + xcmp.gate2n xcmp.gate2p xcmp.gate3n xcmp.gate3p xcmp.gate4n xcmp.gate4p xcmp.latch_lv xcmp.latch_n
 + xcmp.latch_p xcmp.out1n xcmp.out1p xcmp.out2n xcmp.out2p xcmp.out3n xcmp.out3p xcmp.out4n
-+ xcmp.out4p xcmp.q xcmp.q_b xcmp.q_slow xcmp.reset xcmp.set xcmp.side_n xcmp.side_p xcmp.tail1 xcmp.tail2
++ xcmp.out4p xcmp.q xcmp.q_b xcmp.reset xcmp.set xcmp.side_n xcmp.side_p xcmp.tail1 xcmp.tail2
 + xcmp.tail3 xcmp.tail4 xcmp.tail_latch xcmp.xbuf_az.net1 xcmp.xbuf_az_out.net1 xcmp.xbuf_latch.net1
 + xcmp.xbuf_out.net1 xsampler.one_lv xsampler.one_lv_b xsampler.share_lv xsampler.share_lv_b
 + xsampler.xbuf_one.net1 xsampler.xbuf_share.net1 xsampler.xbuf_zero.net1 xsampler.zero_lv
@@ -235,10 +235,10 @@ let vlv_xinv_q_b_xp0 = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.q)), v(vdd_l
 let vlv_xn_set = vecmax(window * (max(max(v(xcmp.q_b), v(xcmp.set)), ground) - min(min(v(xcmp.q_b), v(xcmp.set)), ground)))
 let vlv_xn_reset = vecmax(window * (max(max(v(xcmp.q), v(xcmp.reset)), ground) - min(min(v(xcmp.q), v(xcmp.reset)), ground)))
 let vlv_xn_clear = vecmax(window * (max(max(v(xcmp.q), v(xcmp.az_gate_out)), ground) - min(min(v(xcmp.q), v(xcmp.az_gate_out)), ground)))
-let vlv_xbuf_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), ground) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), ground)))
+let vlv_xbuf_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), ground) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), ground)))
 let vlv_xbuf_out_xn1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), ground) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), ground)))
 let vlv_xbuf_out_xp1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv)) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv))))
-let vlv_xbuf_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), v(vdd_lv)) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q_slow)), v(vdd_lv))))
+let vlv_xbuf_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv)) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv))))
 let vlv_sampler_xbuf_zero_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_zero.net1), v(track_zero)), ground) - min(min(v(xsampler.xbuf_zero.net1), v(track_zero)), ground)))
 let vlv_sampler_xbuf_zero_xn1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground)))
 let vlv_sampler_xbuf_zero_xp1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv)) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv))))

@@ -18,12 +18,33 @@ misses included.
        low supplies, and tt, ss and ff devices against resistors and
        capacitors at the opposite extreme. The corners are defined in
        ``benches/blocks/blocks.toml``.
+   * - blocks.log
+     - ``make blocks``
+     - The chain's bias and stage benches, the detector's input and law
+       benches, and the kit inverter's overshoot against its input edge, at
+       the five sign-off corners.
+   * - selftest_faults.md, selftest_faults.log
+     - ``make selftest-faults``
+     - Six planted single-unit faults (patches in ``tests/faults/selftest``)
+       through the whole-chip self-test at typical and slow_hot, with the
+       extracted array. A fault is caught when PASS is 0.
 
-The crossings were run on the circuits, benches and logic of commit 99e6b2c
-(schematic), which equal those of the later commits up to the CI run of
-1152572. Every block worked at every crossing and the RF rows were met there.
-The comparator's smallest decide split at the end of a latch phase is 56 mV at
-slow_cold against about 1.1 V elsewhere, which is its thinnest margin. The
-tone switch has no deck of its own that signoff can run (it has no VCC), so it
-is covered by the self-test core deck in mission mode and by the whole-chip
-self-test with the tone.
+The crossings were run on the circuits and benches of the CI run named in the
+README, every block as a schematic. Every block worked at every crossing and
+the RF rows were met there. The comparator's smallest decide split at the end
+of a latch phase is 864 mV at slow_cold against about 1.08 to 1.2 V
+elsewhere, and the slowest steering line settles in 2.13 ns at slow_cold.
+
+The block benches and the planted faults were run on the circuits and benches
+of commit f3d9df1. The block benches simulate every block as a schematic. The
+comparator of that commit carried heavier cell loads, which were later removed (see the
+design notes), so the fault runs used a slightly slower comparator than the
+one signed off. Eleven of the twelve fault runs caught their fault (PASS 0).
+unit2_sign_stuck_high at slow_hot gave no value, because ngspice had not
+finished within the bench's 40 minutes with six runs sharing the machine; it
+stays a listed miss.
+
+The kit inverter bench shows how far a switching cell's output passes its
+rail for a given input edge, which the pending thin-oxide row rests on: at
+fast_cold 16.7 mV with a 50 ps edge, 9.1 mV with 200 ps, 2.6 mV with 1 ns and
+0.6 mV with 4 ns.

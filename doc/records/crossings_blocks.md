@@ -3,13 +3,13 @@
 | Bench | Figure | fast_hot_low | slow_cold | passives_slow | passives_fast | slow_devices_fast_passives | fast_devices_slow_passives |
 |---|---|---|---|---|---|---|---|
 | core | pass | 1 | 1 | 1 | 1 | 1 | 1 |
-| core | decide_split_min_mv | 1078.62 | 56.4994 | 1199.26 | 1199.73 | 1199.15 | 1199.46 |
-| core | vlv_max_v | 1.1403 | 1.2383 | 1.28148 | 1.28148 | 1.30651 | 1.27122 |
-| core | lv_current_ua | 333.318 | 326.708 | 338.804 | 368.369 | 360.38 | 344.378 |
+| core | decide_split_min_mv | 1078.27 | 863.822 | 1197.05 | 1196.2 | 1194.91 | 1197.75 |
+| core | vlv_max_v | 1.13029 | 1.1812 | 1.27408 | 1.27146 | 1.28086 | 1.26679 |
+| core | lv_current_ua | 335.073 | 328.601 | 341.2 | 370.361 | 362.37 | 346.761 |
 | offset | offset_mv | 0.230468 | 0.386718 | 0.261718 | 0.285156 | 0.277344 | 0.300781 |
-| sampler_droop | droop_mv | 0.0411 | 0.0294 | 0.0279 | 0.0335 | 0.035 | 0.0225 |
+| sampler_droop | droop_mv | 0.041 | 0.0293 | 0.0278 | 0.0335 | 0.035 | 0.0225 |
 | detector_recovery | unit_mv | 45.341 | 195.639 | 152.822 | 89.428 | 79.535 | 164.109 |
 | detector_recovery | settle_one_ns | 0.959 | 1.829 | 1.905 | 1.215 | 1.301 | 1.733 |
 | detector_recovery | settle_zero_ns | 0.925 | 2.779 | 2.129 | 1.231 | 1.309 | 1.985 |
-| driver | line_settle_ns | 1.97621 | 2.20551 | 1.68371 | 1.67292 | 1.97345 | 1.44097 |
-| driver | driver_vlv_max_v | 1.12852 | 1.18433 | 1.26899 | 1.26899 | 1.28415 | 1.25577 |
+| driver | line_settle_ns | 1.86149 | 2.13284 | 1.55723 | 1.54011 | 1.86357 | 1.56413 |
+| driver | driver_vlv_max_v | 1.12795 | 1.18374 | 1.26906 | 1.26907 | 1.28404 | 1.25131 |
