@@ -428,7 +428,28 @@ The plot is made by ``layout/plot_layout.py`` from the same layout.
    * - each steering line
      - 86 to 96 fF
 
-ARRAY_STEPS_TABLE
+The array alone, extracted, driven from T2's secondary and loaded as in the
+chain, keeps its gain steps within the specification's 1 dB at 35 GHz for
+w = 2 to 12 and both signs (``array_steps`` in ``signoff run
+signoff/vga_array.toml``, which also passes DRC, LVS and extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Gain step error of the array (dB)
+     - at most 1
+     - 0.345
+     - 0.405
+     - 0.617
+     - 0.187
+     - 0.295
 
 Verification run times
 ----------------------
