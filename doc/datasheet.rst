@@ -10,9 +10,12 @@ both windings resonant near mid-band, and the couplings are staggered so that
 each lifts the band edges that the stage before it loses. A signed weight w
 from -12 to +12 scales the output by w/12.
 
-Every figure below is from the schematic with estimated wire loads, simulated
-in ngspice with the kit's corner models. The run that made each table is named
-above it. No layout has been extracted yet.
+Every figure below is simulated in ngspice with the kit's corner models. The
+VGA unit array is drawn, and every bench of the whole chain simulates it from
+its extracted layout, while the other blocks are schematics with estimated
+wire loads. The comparator's offset and the hold droop are simulated on the
+schematics of those blocks alone. The run that made each table is named above
+it.
 
 Pins
 ----
@@ -179,8 +182,9 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` in ``.ci/run`` on a clean clone of commit 1152572, on the
-schematic with estimated wire loads. No layout has been extracted yet.
+``signoff run`` in ``.ci/run`` on a clean clone of commit 622784f. The chain is
+simulated with the extracted VGA array, and the hold droop on the sampler's
+schematic alone.
 
 .. list-table::
    :header-rows: 1
@@ -194,39 +198,39 @@ schematic with estimated wire loads. No layout has been extracted yet.
      - fast_hot
    * - S21, 26 to 43 GHz, least (dB)
      - at least 10
-     - 19.36
-     - 16.76
-     - 15.07
-     - 22.32
-     - 21.71
+     - 19.96
+     - 17.11
+     - 15.02
+     - 23.06
+     - 22.50
    * - S21 at 35 GHz (dB)
      - 
-     - 20.94
-     - 18.30
-     - 15.99
-     - 24.10
-     - 23.06
+     - 22.24
+     - 19.11
+     - 16.94
+     - 25.72
+     - 24.77
    * - S21 ripple, 26 to 43 GHz (dB)
      - 
-     - 3.20
-     - 2.59
-     - 1.32
-     - 3.62
-     - 2.83
+     - 4.45
+     - 3.07
+     - 2.46
+     - 6.21
+     - 5.45
    * - S11, largest in band (dB)
      - at most -7
-     - -11.53
+     - -11.54
      - -12.78
-     - -10.75
+     - -10.76
      - -8.78
      - -10.46
    * - Noise figure, largest in band (dB)
      - at most 6.5
-     - 3.35
-     - 3.41
-     - 6.02
+     - 3.39
+     - 3.57
+     - 6.31
      - 2.10
-     - 3.68
+     - 3.67
    * - Stability factor mu, 1 to 100 GHz, least
      - at least 1
      - 1.087
@@ -236,39 +240,39 @@ schematic with estimated wire loads. No layout has been extracted yet.
      - 1.066
    * - Gain step error, w = 2 to 12 (dB)
      - at most 1
-     - 0.22
-     - 0.27
-     - 0.40
-     - 0.11
-     - 0.18
+     - 0.34
+     - 0.39
+     - 0.57
+     - 0.19
+     - 0.29
    * - Gain step error, w = 1 (dB)
      - at most 2
-     - 0.23
-     - 0.30
-     - 0.44
-     - 0.12
-     - 0.19
+     - 0.37
+     - 0.42
+     - 0.61
+     - 0.21
+     - 0.32
    * - Phase spread across magnitudes (degrees)
      - at most 6 (stretch)
-     - 0.42
+     - 0.28
      - 0.22
+     - 0.93
      - 0.47
-     - 0.37
-     - 0.38
+     - 0.48
    * - Transient gain, -40 dBm at 35 GHz, lower sign (dB)
      - at least 10
-     - 20.92
-     - 18.26
-     - 15.98
-     - 24.05
-     - 23.06
+     - 22.22
+     - 19.07
+     - 16.93
+     - 25.66
+     - 24.77
    * - Largest npn13G2 Vce in the receive run (V)
      - at most 1.6
-     - 1.346
+     - 1.350
      - 1.374
-     - 1.321
+     - 1.339
      - 1.446
-     - 1.356
+     - 1.357
    * - Q1 collector current (mA)
      - 
      - 5.28
@@ -278,7 +282,7 @@ schematic with estimated wire loads. No layout has been extracted yet.
      - 9.82
    * - Hold droop over 4 us, 10 MHz clock (mV)
      - at most 0.25
-     - 0.031
+     - 0.030
      - 0.029
      - 0.031
      - 0.015
@@ -286,14 +290,15 @@ schematic with estimated wire loads. No layout has been extracted yet.
 
 Supply power at typical is 62.4 mW against 70 mW (power bench, same run). Over
 20 fixed-seed mismatch samples at typical the gain step error is at most
-0.38 dB for w = 2 to 12 and 0.45 dB for w = 1. IP1dB at typical is -24.6 dBm
+0.57 dB for w = 2 to 12 and 0.65 dB for w = 1. IP1dB at typical is -25.8 dBm
 (stretch limit -30 dBm).
 
 Every stage's current is proportional to absolute temperature from its
 reference, which holds gm and the noise figure when hot. The rhigh resistors of
 the ΔVBE cells add their process spread, so the supply power spans the corners
-as below (power bench at every corner by ``signoff sim`` of the same circuits,
-schematic; the specification sets the limit at typical only).
+as below (power bench at every corner by ``signoff sim`` on commit f3d9df1,
+with the extracted array; its chain and bias equal those of the CI run, and
+the specification sets the limit at typical only).
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +320,8 @@ schematic; the specification sets the limit at typical only).
 .. image:: plots/noise.png
 .. image:: plots/steps.png
 
-The plots are made by ``doc/plots.py`` from the same CI run, typical corner.
+The plots are made by ``doc/plots.py`` from the same CI run, typical corner,
+with the extracted array.
 
 Self-test results
 -----------------
@@ -338,37 +344,37 @@ readings are the detector's zero-code output less its output.
      - at least 1
      - 1
      - 1
-     - 0
+     - 1
      - 1
      - 1
    * - unit-1 reading (mV)
      - at least 5
-     - 115.8
-     - 65.0
-     - 10.8
-     - 208.7
-     - 95.3
+     - 145.0
+     - 75.8
+     - 12.9
+     - 211.6
+     - 133.2
    * - largest null over unit-1 reading
      - at most 0.25
-     - 0.017
-     - 0.072
-     - 0.053
-     - 0.070
+     - 0.007
+     - 0.036
      - 0.018
+     - 0.129
+     - 0.007
    * - largest npn13G2 Vce (V)
      - at most 1.6
-     - 1.452
-     - 1.410
-     - 1.329
-     - 1.532
-     - 1.397
+     - 1.415
+     - 1.407
+     - 1.345
+     - 1.530
+     - 1.356
    * - largest sg13_lv terminal voltage (V)
      - at most 1.32
-     - 1.287
-     - 1.252
-     - 1.170
-     - 1.401
-     - 1.383
+     - 1.274
+     - 1.184
+     - 1.156
+     - 1.396
+     - 1.377
    * - DONE (ns)
      - 
      - 81.32
@@ -376,22 +382,21 @@ readings are the detector's zero-code output less its output.
      - 81.32
      - 81.32
      - 81.32
-   * - wall time of the run (minutes)
+   * - analysis time of the run (minutes)
      - 
-     - 20
-     - 26
-     - 25
-     - 31
-     - 20
+     - 15.2
+     - 19.0
+     - 18.2
+     - 24.4
+     - 18.2
 
-At slow_hot the null -6+3+2+1 (step 7) reads 0.57 mV against a threshold of
-2.7 mV and is decided "above", so the self-test fails there. A code takes about
-2.6 ns through the steering driver, 1.5 ns through the detector and 1.5 ns
-through the comparator's preamp at slow_hot, which is more than the 5 ns of a
-two-cycle step, and a null passes through large intermediate codes while the
-units switch at different speeds. At the fast corners VDD_LV is 1.32 V and the
-kit's standard cells ring up to 80 mV past it, so the thin-oxide figure is over
-its limit there. Both rows are pending.
+The self-test passes at every corner, VDD_LV 1.08 V at the slow corners
+included. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
+itself. A kit cell switching on that rail overshoots it on every edge, by
+0.6 mV even with a 4 ns input edge in the kit inverter bench, so the largest
+sg13_lv terminal voltage is over its limit there and the row is pending. It
+can be met only with the thin-oxide circuits on an internal rail below
+1.32 V.
 
 The comparator's offset after autozero has a sigma of 0.19 mV over 20
 fixed-seed mismatch samples at typical (offset bench, same run), against
@@ -406,11 +411,11 @@ VGA array layout
 The VGA's 12 unit cells are drawn with the kit's npn13G2 and rppd cells in one
 row in the order 6, 3, 6, 2, 6, 3, 1, 6, 2, 6, 3, 6, with a dummy cell at each
 end. The centroids of units 6 and 2 fall on the centre, unit 3's a sixth of a
-cell pitch from it and unit 1's half a pitch. OUTP and OUTN run on Metal5 straight over the steering collectors, and
-every port is labelled on metal. The array is 207.0 by 40.1 um (8300.7 um²).
-It is written by ``make layout`` from ``layout/vga_array.py`` and extracted by
-``signoff extract``, and every chain bench, the self-test included, simulates
-the extracted netlist.
+cell pitch from it and unit 1's half a pitch. OUTP and OUTN run on Metal5
+straight over the steering collectors, and every port is labelled on metal.
+The array is 207.0 by 40.1 um (8300.7 um²). It is written by ``make layout``
+from ``layout/vga_array.py`` and extracted by ``signoff extract``, and every
+chain bench, the self-test included, simulates the extracted netlist.
 
 .. image:: plots/vga_array_layout.png
 
@@ -454,36 +459,36 @@ signoff/vga_array.toml``, which also passes DRC, LVS and extraction):
 Verification run times
 ----------------------
 
-Wall time of one bench at one corner in the CI run of 1152572, with eight runs
-sharing eight cores (ngspice on one thread).
+The self-test bench sets the length of CI. The table gives ngspice's analysis
+time of that bench at each corner in the CI run of 622784f, in which up to
+eight runs, one thread each, shared eight cores. ngspice counts the time by
+the clock, so it is the run's CPU time only while the run has a core to
+itself, as it had there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Time at one corner
-   * - sparam
-     - 12 to 44 s
-   * - noise
-     - 32 to 49 s
-   * - steps (24 codes in one process), mismatch samples included
-     - 1 to 4 min
-   * - offset (11 latch trials), mismatch samples included
-     - 33 to 47 s
-   * - power
-     - 10 s
-   * - receive (5 ns, both signs)
-     - 4 to 6 min
-   * - compression (11 levels in one run)
-     - 7 min at typical
-   * - droop
-     - 2 to 4 s
-   * - rtlcheck (Icarus), not timed in this run
-     - about 1 s
-   * - selftest (82 ns)
-     - 20 min at typical and fast_hot, 25 to 26 min at slow_hot and slow_cold, 31 min at fast_cold
+   * - Corner
+     - Analysis time (minutes)
+     - Seconds per simulated ns
+   * - typical
+     - 15.2
+     - 11.1
+   * - slow_cold
+     - 19.0
+     - 13.9
+   * - slow_hot
+     - 18.2
+     - 13.3
+   * - fast_cold
+     - 24.4
+     - 17.8
+   * - fast_hot
+     - 18.2
+     - 13.3
 
-The whole ``.ci/run`` took 39 minutes. The self-test costs about 15 to 23 s of
-CPU for every simulated nanosecond, because every time step evaluates 155
-npn13G2, about 300 PSP devices and the kit's resistor models at a step of 2 ps
-or less, and its corners run side by side.
+The bench simulates 82 ns and allows itself 40 minutes a corner. Every time
+step evaluates 155 npn13G2, about 300 PSP devices, the kit's resistor models
+and the extracted array's wiring at a step of 2 ps or less. The specification
+benches of the oshbeam sign-off took 29 minutes in all, and the whole
+``.ci/run`` took 32 minutes.

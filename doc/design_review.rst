@@ -161,8 +161,9 @@ by hand on the first landing's circuits. Its findings follow.
      - The compares take two cycles of 400 MHz, so the bench stops at 82 ns,
        and it allows itself 40 minutes. KLU was tried and dropped, because its
        operating point fails at slow_hot.
-     - The CPU time of ``selftest`` at each corner in the datasheet's
-       run-time table, from the CI log.
+     - The analysis time of ``selftest`` at each corner, which the CI log
+       lists, in the datasheet's run-time table (15.2 to 24.4 minutes in the
+       CI run of 622784f).
 
 The reviewers also checked and found sound: the power sum, the k and f0
 arithmetic of the double-resonant couplings, the code-independent loading of

@@ -24,44 +24,49 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 
 ## Results
 
-The figures below are on the schematic with estimated wire loads, at maximum
-magnitude, from the `signoff run` in `.ci/run` on a clean clone of commit
-1152572 (whose circuits and benches equal those of the current commit). No
-layout is extracted yet. The datasheet (doc/datasheet.rst) gives more figures
-and the curves.
+The figures below come from the `signoff run` in `.ci/run` on a clean clone of
+commit 622784f, at maximum magnitude. Every bench of the whole chain
+(S-parameters, noise, steps, receive, power and the self-test) simulates the
+VGA unit array from its extracted layout and the other blocks as schematics
+with estimated wire loads. The hold droop and the comparator's offset are
+simulated on the schematics of the sampler and the comparator alone, and the
+array's own step error on the extracted array alone
+(`signoff run signoff/vga_array.toml`, which passes DRC, LVS and extraction).
+The datasheet (doc/datasheet.rst) gives more figures and the curves.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| S21, 26 to 43 GHz, least (dB) | at least 10 | 19.36 | 16.76 | 15.07 | 22.32 | 21.71 |
-| S11, largest in band (dB) | at most -7 | -11.53 | -12.78 | -10.75 | -8.78 | -10.46 |
-| Noise figure, largest in band (dB) | at most 6.5 | 3.35 | 3.41 | 6.02 | 2.10 | 3.68 |
+| S21, 26 to 43 GHz, least (dB) | at least 10 | 19.96 | 17.11 | 15.02 | 23.06 | 22.50 |
+| S11, largest in band (dB) | at most -7 | -11.54 | -12.78 | -10.76 | -8.78 | -10.46 |
+| Noise figure, largest in band (dB) | at most 6.5 | 3.39 | 3.57 | 6.31 | 2.10 | 3.67 |
 | Stability factor mu, 1 to 100 GHz | at least 1 | 1.087 | 1.116 | 1.130 | 1.056 | 1.066 |
-| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.22 | 0.27 | 0.40 | 0.11 | 0.18 |
-| Gain step error, w = 1 (dB) | at most 2 | 0.23 | 0.30 | 0.44 | 0.12 | 0.19 |
-| Transient gain at 35 GHz, both signs (dB) | at least 10 | 20.92 | 18.26 | 15.98 | 24.05 | 23.06 |
-| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.346 | 1.374 | 1.321 | 1.446 | 1.356 |
-| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 0 | 1 | 1 |
-| Largest null over unit-1 reading | at most 0.25 | 0.017 | 0.072 | 0.053 | 0.070 | 0.018 |
-| Unit-1 detector reading (mV) | at least 5 | 115.8 | 65.0 | 10.8 | 208.7 | 95.3 |
-| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.452 | 1.410 | 1.329 | 1.532 | 1.397 |
-| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.287 | 1.252 | 1.170 | 1.401 | 1.383 |
-| Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.031 | 0.029 | 0.031 | 0.015 | 0.016 |
+| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.34 | 0.39 | 0.57 | 0.19 | 0.29 |
+| Gain step error, w = 1 (dB) | at most 2 | 0.37 | 0.42 | 0.61 | 0.21 | 0.32 |
+| Gain step error of the array alone, w = 2 to 12 (dB) | at most 1 | 0.35 | 0.40 | 0.62 | 0.19 | 0.30 |
+| Transient gain at 35 GHz, both signs (dB) | at least 10 | 22.22 | 19.07 | 16.93 | 25.66 | 24.77 |
+| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.350 | 1.374 | 1.339 | 1.446 | 1.357 |
+| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| Largest null over unit-1 reading | at most 0.25 | 0.007 | 0.036 | 0.018 | 0.129 | 0.007 |
+| Unit-1 detector reading (mV) | at least 5 | 145.0 | 75.8 | 12.9 | 211.6 | 133.2 |
+| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.415 | 1.407 | 1.345 | 1.530 | 1.356 |
+| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.396 | 1.377 |
+| Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
 
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
-and DONE rises at 81.3 ns at every corner. At slow_hot the null -6+3+2+1 reads
-0.57 mV against a threshold of 2.7 mV and is decided "above", because a code
-then takes a little longer than a 5 ns step to reach the comparator's latch.
-At the fast corners the kit's standard cells ring past the 1.32 V rail. Both
-rows are pending. Each self-test corner took 20 to 31 minutes in that CI run,
-and the whole `.ci/run` took 39 minutes.
+passes at every corner, and DONE rises at 81.3 ns. At the fast corners VDD_LV
+is 1.32 V, the thin-oxide limit itself, and a kit cell switching on that rail
+overshoots it on every edge, so that row is pending with its best figure (the
+design notes give the three changes tried and why none can meet it). The
+self-test's analysis took 15.2 to 24.4 minutes a corner in that CI run, and
+the whole `.ci/run` took 32 minutes.
 
 Supply power at typical is 62.4 mW (limit 70 mW). Over 20 fixed-seed mismatch
-samples at typical the gain step error is at most 0.38 dB, and the comparator's
-offset after autozero has a sigma of 0.19 mV (limit 0.25 mV, a twentieth of the
-smallest unit-1 reading the project allows). IP1dB at typical is -24.6 dBm
-(stretch limit -30 dBm), and the phase spread across magnitudes is at most
-0.47 degrees (stretch limit 6). Rows not met or not built yet are listed in
-`signoff/pending`.
+samples at typical the gain step error is at most 0.57 dB for w = 2 to 12 and
+0.65 dB for w = 1, and the comparator's offset after autozero has a sigma of
+0.19 mV (limit 0.25 mV, a twentieth of the smallest unit-1 reading the project
+allows). IP1dB at typical is -25.8 dBm (stretch limit -30 dBm), and the phase
+spread across magnitudes is at most 0.93 degrees (stretch limit 6). Rows not
+met or not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -86,13 +91,16 @@ Both commands first install the Python packages of `requirements.txt`.
 at every corner and over mismatch, and `.ci/run` installs the packages, builds
 the logic, runs the tests and the sign-off, and prints `signoff/pending`.
 `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges and records the result in doc/records.
+specification's ranges, `make blocks` the chain and detector block benches at
+every corner, and `make selftest-faults` six planted unit faults through the
+transistor self-test; each records its result in doc/records.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file as a hand-written SPICE subcircuit, the top level `oshbeam.sp`, and the lumped inductor, transformer and wire models |
+| layout/ | the gdstk script of the drawn VGA unit array and its plot |
 | rtl/ | `selftest.sv`, the self-test sequencer and the mission-mode weight pass-through |
 | benches/ | ngspice decks of the benches, and the logic testbench; benches/blocks/ holds the block decks and their records configuration |
 | measure/ | post-processing of the benches (scikit-rf for S-parameters) |
