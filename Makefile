@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typical
-BENCHES = sparam noise steps receive power compression droop offset rtlcheck selftest
+BENCHES = sparam noise steps receive power compression droop offset model rtlcheck logic reset flow selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -12,7 +12,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-build: rtl layout probes
+build: rtl osdi layout probes
 
 # Python packages that the measurement code and the tests import
 deps: build/requirements.stamp
@@ -41,6 +41,18 @@ rtlcheck:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/selftest_tb.vvp rtl/selftest.sv benches/selftest_tb.sv
 	vvp -n build/rtl/selftest_tb.vvp
+
+# Reset test of the self-test logic, unknown outputs counted
+.PHONY: reset flow
+
+reset:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/selftest_reset_tb.vvp rtl/selftest.sv benches/selftest_reset_tb.sv
+	vvp -n build/rtl/selftest_reset_tb.vvp
+
+# Self-test logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # Device-voltage probes of the transient benches
 # The chain benches simulate the extracted array, so its devices are probed under
@@ -73,18 +85,16 @@ signoff: build deps
 	done; exit $$status
 
 # Longer sweeps, recorded in doc/records whether they pass or fail
+# Compression at every corner comes from the model fitted at that corner.
 CORNERS = typical,slow_cold,slow_hot,fast_cold,fast_hot
-RECORDS = compression
 
 records: build deps
 	@mkdir -p doc/records build/records
-	@for bench in $(RECORDS); do \
-	  $(SIGNOFF) sim signoff/oshbeam.toml $$bench --corner $(CORNERS) --samples 0 -j $(JOBS) \
-	    --out build/records/$$bench > build/records/$$bench.log 2>&1; \
-	  echo "exit status $$?" >> build/records/$$bench.log; \
-	  cp build/records/$$bench.log doc/records/$$bench.log; \
-	  cp build/records/$$bench/spec/table.md doc/records/$$bench.md; \
-	done
+	$(SIGNOFF) sim benches/records.toml model_compression --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/records/compression > build/records/compression.log 2>&1; \
+	  echo "exit status $$?" >> build/records/compression.log
+	cp build/records/compression.log doc/records/compression.log
+	cp build/records/compression/spec/table.md doc/records/compression.md
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # recorded in doc/records whether it passes or fails
@@ -134,3 +144,32 @@ sizing:
 
 clean:
 	rm -rf build
+
+# Verilog-A models of the logic bench, compiled by OpenVAF
+.PHONY: osdi logic-records
+
+osdi: $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# The logic bench loads the models beside the logic
+rtl: osdi
+
+# The logic bench around the model fitted at every corner, at 400 MHz and at the
+# bottom of the clock's range, recorded in doc/records whether it passes or fails
+# Each run keeps three simulations going, so the runs go one at a time.
+COMMA := ,
+
+logic-records: build deps
+	@mkdir -p doc/records build/records
+	$(SIGNOFF) sim benches/records.toml logic logic_10mhz --corner $(CORNERS) --samples 0 -j 2 \
+	  --out build/records/logic > build/records/logic.log 2>&1; \
+	  echo "exit status $$?" >> build/records/logic.log
+	@for bench in logic logic_10mhz; do for corner in $(subst $(COMMA), ,$(CORNERS)); do \
+	  echo "== $$bench at $$corner"; \
+	  cat build/records/logic/spec/$$bench/$$corner/command.log || echo "no command log"; \
+	done; done >> build/records/logic.log
+	cp build/records/logic.log doc/records/logic.log
+	cp build/records/logic/spec/table.md doc/records/logic.md

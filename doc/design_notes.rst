@@ -35,8 +35,10 @@ Planned T1 and T2 did not fit
    no cascode, so a high-impedance T1 primary feeds back through its Miller
    capacitance. The values were found by a simplex search in ngspice over Lb,
    Le, the damping resistors, T1 and T2, which made T1 strongly coupled
-   (k = 0.68). ``sizing/stagger.py``'s coupled-resonator model does not yet
-   reproduce them.
+   (k = 0.79 in the netlist). T1's primary is driven single-ended against its
+   centre tap, so only half of it carries current and its port coupling is
+   0.68. ``sizing/stagger.py`` now reproduces every coupling from the netlist
+   with the loads of the chain (doc/records/stagger.md).
 
 Whole chain
 -----------
@@ -452,3 +454,31 @@ Steering line load
    edges at slow_hot. The routes between the driver and the array are
    estimated as wire models at the top level.
 
+
+Model
+-----
+
+Phase shifts by differentiation rang
+   The first model shifted each stage's phase as cos(phi) x + sin(phi) dx/dt /
+   omega, with ddt of the signal. In transient under trapezoidal integration,
+   the chained differentiators rang from step to step and the detector's
+   input grew without bound, so every self-test code read full scale. Each
+   stage now takes its quarter-period copy from a first-order all-pass
+   (1 - s/omega) / (1 + s/omega), which integrates and stays clean. The .ac
+   gain at 35 GHz is the same.
+
+Back end moved with the code
+   With T3 and the buffer fitted at zero code, the model's gain fell 0.40 dB
+   below the transistor chain at w = 12 and matched at w = 1. Each enabled
+   cell puts a conducting steering device's capacitance on the outputs and
+   detunes T3 slightly. The back end is now fitted with every unit off and
+   with every cell on, and the model interpolates by the number of cells on.
+   The largest gap at typical fell to 0.02 dB.
+
+Detector law fitted outside its range
+   The first detector fit searched its slope on a grid scaled from the largest
+   drop and the smallest power, which missed the true slope by more than the
+   grid when the tone was small (the planted tone-capacitor fault at
+   slow_hot). The grid is now centred on the measured small-signal slope, and
+   each level's error is weighed by its own drop, so the unit-1 and null
+   readings are fitted as closely as the limited levels.

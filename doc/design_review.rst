@@ -144,8 +144,8 @@ by hand on the first landing's circuits. Its findings follow.
      - medium
      - CLK is rated from 10 MHz to 400 MHz, the bench's clock.
      - ``selftest`` at slow_hot at 400 MHz; ``droop`` at 10 MHz (row
-       hold_droop). The flow's slack at 400 MHz is not built yet
-       (logic_slack_slow and logic_slack_fast are pending).
+       hold_droop). The stock flow closes the logic at the same 400 MHz
+       with a 5% derate (logic_slack_slow, logic_slack_fast).
    * - 15
      - A rectifier at Nx = 1 has a 4.9 ns thermal time constant, so a null
        latched about 11 ns after unit 6 alone would carry 3 to 5 mV of drift
