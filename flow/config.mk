@@ -41,4 +41,6 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 1
-export NUM_CORES = 2
+
+# One core, as sign-off gives each bench
+export NUM_CORES = 1

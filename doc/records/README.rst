@@ -28,6 +28,21 @@ misses included.
      - Six planted single-unit faults (patches in ``tests/faults/selftest``)
        through the whole-chip self-test at typical and slow_hot, with the
        extracted array. A fault is caught when PASS is 0.
+   * - stagger.md
+     - ``make sizing``
+     - Each transformer's winding loads, its own resonances, the two modes
+       fL and fH with k from them, and the loaded Q of each winding, at
+       typical from the chain's schematics with the extracted array.
+   * - compression.md, compression.log
+     - ``make records``
+     - The input 1 dB compression point at maximum magnitude through the
+       model fitted at each of the five corners (configuration
+       ``benches/records.toml``, extracted array).
+   * - logic.md, logic.log
+     - ``make logic-records``
+     - The self-checking logic bench around the model fitted at each corner:
+       every single-unit fault at 400 MHz, and the nominal circuit and a
+       crossed unit 1 at 10 MHz, the slowest clock.
 
 The crossings were run on the circuits and benches of the CI run named in the
 README, every block as a schematic. Every block worked at every crossing and
