@@ -5,9 +5,10 @@ oshbeam is one receive element of a Cartesian phased array between 26 and
 43 GHz on IHP SG13G2. The signal runs from the antenna pad through a
 common-emitter HBT stage with inductive degeneration, a differential cascode,
 a VGA of Gm units weighted 1, 2, 3 and 6 with a sign bit each, and a 50 ohm
-emitter-follower buffer. Every coupling is a loosely coupled transformer with
-both windings resonant near mid-band, and the couplings are staggered so that
-each lifts the band edges that the stage before it loses. A signed weight w
+emitter-follower buffer. Every coupling is a transformer whose two windings
+resonate with the capacitance that they see, and the couplings are staggered
+so that each lifts the band edges that the stage before it loses. T2 and T3
+are loosely coupled and T1 is tightly coupled (see Transformers). A signed weight w
 from -12 to +12 scales the output by w/12.
 
 Every figure below is simulated in ngspice with the kit's corner models. The
@@ -182,7 +183,7 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` in ``.ci/run`` on a clean clone of commit 622784f. The chain is
+``signoff run`` in ``.ci/run`` on a clean clone of commit 34948b6. The chain is
 simulated with the extracted VGA array, and the hold droop on the sampler's
 schematic alone.
 
@@ -317,11 +318,70 @@ the specification sets the limit at typical only).
      - 118.0
 
 .. image:: plots/sparam.png
+.. image:: plots/stability.png
 .. image:: plots/noise.png
 .. image:: plots/steps.png
 
-The plots are made by ``doc/plots.py`` from the same CI run, typical corner,
-with the extracted array.
+The plots are made by ``doc/plots.py`` from the same CI run at every corner,
+with the extracted array. The steps plot shows the 20 mismatch samples of
+typical in grey.
+
+Transformers
+------------
+
+Each winding's load was taken from an AC run of the chain at typical, with the
+blocks as schematics and the extracted array, and fitted as a shunt C and R
+near 35 GHz (``make sizing``, which writes the stagger record, on commit
+4265dbd, whose circuits are those of the CI run). f0 is each winding's own
+resonance with its load, fL and fH are the two modes of the loaded pair, and
+Q is each winding's loaded Q at 35 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transformer
+     - lp, ls (pH)
+     - k, netlist
+     - k at the ports
+     - f0 primary, secondary (GHz)
+     - fL, fH (GHz)
+     - k from the modes
+     - Q primary, secondary
+   * - T1, Q1 to the cascode
+     - 1460, 1150
+     - 0.79
+     - 0.684
+     - 33.4, 26.5
+     - 22.7, 53.3
+     - 0.691
+     - 1.0, 3.9
+   * - T2, cascode to the VGA
+     - 1200, 280
+     - 0.48
+     - 0.480
+     - 37.2, 49.3
+     - 34.5, 60.6
+     - 0.511
+     - 1.3, 4.9
+   * - T3, VGA to the buffer
+     - 280, 1280
+     - 0.34
+     - 0.340
+     - 40.5, 30.7
+     - 29.5, 44.9
+     - 0.397
+     - 11.1, 1.1
+
+T2 and T3 are loosely coupled. T1 is not. Its primary is driven single-ended
+from Q1's collector against its centre tap, so only half of the winding
+carries current and the port coupling is 0.684 against 0.79 in the netlist.
+With the loads that T1 has, its upper mode reaches 43 GHz only above a port
+coupling of about 0.51, so a loose coupling could not span the band. Q1's
+collector loads the primary to a Q of 1.0, and the two modes merge into one
+broad response. The damping resistors (192 ohm a side on T2's primary, across
+the VGA input (720 ohm) on its secondary, and 170 ohm a side on T3's secondary) keep
+every coupling broad, so modes that fall outside the band still lift its
+edges.
 
 Self-test results
 -----------------
@@ -405,6 +465,211 @@ self-test is shown on the nominal circuit. The detector's rectifier and replica
 are single npn13G2 instances, whose 10% area mismatch is not covered by any
 run.
 
+.. image:: plots/selftest.png
+
+The plot is made by ``doc/plots.py`` from the same CI run. It gives each
+compare step's reading over the unit-1 reading at every corner, against the
+threshold of a quarter.
+
+Model
+-----
+
+``model/oshbeam.va`` is the receive chain and detector as a Verilog-A model,
+compiled by OpenVAF during the build. It holds the gain and phase of every
+stage at 35 GHz, the sign and gain of each Gm unit, the compression of the VGA
+input pair and of the buffer, and the detector's law:
+
+.. code-block:: text
+
+   v_vga  = G_fe e^(j phi_fe) v_rfin + TONE_ON G_tone e^(j phi_tone) v_tone
+   i_out  = sum over units k of EN_k y_k(SGN_k) s_in tanh(v_vga / s_in)
+   v_out  = s_out tanh(Z_out(n) i_out / s_out)       into 2 x 50 ohm
+   v_t3   = Z_t3(n) i_out                           outputs open
+   v_det  = V0 - span tanh(slope <v_t3^2> / span)
+
+n is the share of the twelve cells that are on, and Z_out(n) and Z_t3(n) move
+in proportion between their values with every unit off and every cell on,
+because each enabled cell puts a conducting steering device on the outputs
+and detunes T3 slightly. <> is a first-order average with the detector's
+settling time. A complex gain at 35 GHz is applied as g (cos(phi) x - sin(phi)
+q), where q is x through an all-pass that lags a quarter period at 35 GHz.
+The model uses ddt and plain expressions only.
+
+The model bench (``model``, every corner) fits every parameter from block
+runs of the transistor circuits at its own corner, then compares the model's
+gain at 35 GHz with the transistor chain's at all 24 signed weights, and runs
+the model's own self-test codes with the 0 dBm tone. Nothing is carried from
+one bench to another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - G_fe, phi_fe
+     - .ac of the front end (pad to T2) loaded by the array's input, per
+       available volt at RFIN
+   * - G_tone, phi_tone
+     - the same with RFIN open and the tone switch closed, per available volt
+       at TONE
+   * - y_k for each unit and sign
+     - .ac of the array with its driver and bias, each unit alone, output
+       current into AC shorts per volt at its input
+   * - s_in
+     - DC sweep of the array's input with every unit on
+   * - Z_out, Z_t3 with every unit off and every cell on
+     - .ac of T3, the buffer and the detector driven by a current where the
+       array's output routes meet T3, with 50 ohm loads and with the outputs
+       open
+   * - s_out
+     - transient of T3 and the buffer at eight current amplitudes
+   * - V0, slope, span, settling time
+     - transient of the detector at ten amplitudes from zero to twelve times
+       the unit-1 amplitude at T3's secondary
+
+The table gives the comparison from the CI run of 34948b6, with the extracted
+array in the block runs and in the chain. The transistor unit-1 reading is the
+self-test bench's, with the logic running at 400 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Largest gain gap, model against transistors, 24 weights (dB)
+     - at most 0.5
+     - 0.019
+     - 0.020
+     - 0.052
+     - 0.009
+     - 0.021
+   * - Largest phase gap (degrees)
+     -
+     - 0.08
+     - 0.05
+     - 0.22
+     - 0.07
+     - 0.16
+   * - Unit-1 reading, model (mV)
+     - at least 5
+     - 173.8
+     - 78.2
+     - 16.1
+     - 213.9
+     - 144.4
+   * - Unit-1 reading, transistors (mV)
+     - at least 5
+     - 145.0
+     - 75.8
+     - 12.9
+     - 211.6
+     - 133.2
+   * - Largest null over unit-1 reading, model
+     - at most 0.25
+     - 0.0005
+     - 0.0090
+     - 0.0025
+     - 0.0003
+     - 0.0002
+   * - Detector law, largest fit error (mV)
+     -
+     - 2.3
+     - 0.7
+     - 3.7
+     - 0.9
+     - 3.7
+
+The model's unit-1 readings are 1% to 25% above the transistor self-test's.
+Its nulls are far smaller (0.0003 against 0.129 at fast_cold), because it sums
+the units linearly after one common compression and holds no detector heating
+and no settling of one code into the next. The model's reading and null rows
+(model_reading, model_nulls) run at every corner in a few minutes, beside the
+transistor self-test's rows.
+
+Compression through the model is a record (``make records``, model fitted at
+each corner with the extracted array, on the circuits of the CI run). At
+typical the model gives an input 1 dB compression point of -23.5 dBm against
+-25.75 dBm from the transistor chain's compression bench, so it is 2.2 dB
+optimistic there. The model compresses only at the VGA input pair and at the
+buffer, while Q1 and the cascode also compress in the chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Input 1 dB compression point, model (dBm)
+     - -23.5
+     - -24.4
+     - -20.3
+     - -25.9
+     - -23.2
+   * - Small-signal gain, model, 35 GHz (dB)
+     - 22.2
+     - 19.1
+     - 17.0
+     - 25.7
+     - 24.8
+
+Self-test logic
+---------------
+
+``rtl/selftest.sv`` is checked four ways. The numbers are from the CI run of
+34948b6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What runs
+     - Result
+   * - logic
+     - The sequencer in d_cosim (Icarus) around the model fitted at typical,
+       with behavioural sampler and comparator models, at 400 MHz: the
+       nominal circuit and 27 single-unit faults (each unit dead, units 2, 3
+       and 6 with one cell short, each unit's polarity crossed, each enable
+       and sign bit stuck at either level)
+     - 0 failures in 28 cases
+   * - rtlcheck
+     - The Icarus testbench with a behavioural detector, planted unit faults
+       and the ten result bits after DONE
+     - 0 failures
+   * - reset
+     - Every output of the module after an asynchronous reset with no clock,
+       in reset with the clock running, and after release with TEST low and
+       high
+     - 0 unknown outputs
+   * - flow
+     - The stock OpenROAD flow for ihp-sg13g2 at 400 MHz, timed after routing
+       one corner at a time with a 5% derate
+     - 0 route violations, slack below
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner of the flow
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+   * - slow (1.08 V, 125 C)
+     - 0.171
+     - 0.108
+   * - fast (1.32 V, -40 C)
+     - 0.594
+     - 0.127
+
+The logic bench checks PASS on SO as DONE rises for every case, and each
+result bit whose decision the fault makes clear. A fault must read FAIL. The
+same bench at every corner and at 10 MHz is a record (``make logic-records``).
+
 VGA array layout
 ----------------
 
@@ -460,10 +725,12 @@ Verification run times
 ----------------------
 
 The self-test bench sets the length of CI. The table gives ngspice's analysis
-time of that bench at each corner in the CI run of 622784f, in which up to
-eight runs, one thread each, shared eight cores. ngspice counts the time by
-the clock, so it is the run's CPU time only while the run has a core to
-itself, as it had there.
+time of that bench at each corner in the CI run of 34948b6. ngspice counts the
+time by the clock. In that run the logic bench ran three simulations at once
+and the flow used two cores, so up to eleven processes shared the eight cores
+and each self-test run had less than a core of its own. Sign-off gives each
+bench one core, so the logic bench now runs its cases one at a time there and
+the flow uses one core.
 
 .. list-table::
    :header-rows: 1
@@ -472,23 +739,51 @@ itself, as it had there.
      - Analysis time (minutes)
      - Seconds per simulated ns
    * - typical
-     - 15.2
-     - 11.1
+     - 20.2
+     - 14.8
    * - slow_cold
-     - 19.0
-     - 13.9
+     - 25.6
+     - 18.7
    * - slow_hot
-     - 18.2
-     - 13.3
+     - 25.0
+     - 18.3
    * - fast_cold
-     - 24.4
-     - 17.8
+     - 32.3
+     - 23.6
    * - fast_hot
-     - 18.2
-     - 13.3
+     - 25.1
+     - 18.4
 
 The bench simulates 82 ns and allows itself 40 minutes a corner. Every time
 step evaluates 155 npn13G2, about 300 PSP devices, the kit's resistor models
-and the extracted array's wiring at a step of 2 ps or less. The specification
-benches of the oshbeam sign-off took 29 minutes in all, and the whole
-``.ci/run`` took 32 minutes.
+and the extracted array's wiring at a step of 2 ps or less.
+
+The other benches took the wall times below in the same run, each on a
+shared machine (from the times of its run folder).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time a corner
+   * - sparam
+     - 15 to 22 s
+   * - noise
+     - 25 to 34 s
+   * - steps
+     - 73 to 136 s
+   * - receive
+     - 188 to 192 s
+   * - compression (typical)
+     - 400 s
+   * - model (fit and comparison)
+     - 138 to 297 s
+   * - logic (fit and 28 cases, 3 at a time)
+     - 196 s
+   * - flow (synthesis to routing, and timing)
+     - 276 s
+   * - reset, rtlcheck
+     - 1 s or less
+
+The specification benches of the oshbeam sign-off took 36.6 minutes in all,
+the three planted faults 9.5 minutes, and the whole ``.ci/run`` 47 minutes.

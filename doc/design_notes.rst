@@ -475,6 +475,13 @@ Back end moved with the code
    with every cell on, and the model interpolates by the number of cells on.
    The largest gap at typical fell to 0.02 dB.
 
+Model compression too optimistic
+   With compression only at the VGA input pair and the buffer, the model's
+   input 1 dB compression point at typical was -23.5 dBm against -25.75 dBm
+   from the transistor chain. Q1 and the cascode compress first. The fit now
+   adds a front-end saturation from a stepped transient of the front end
+   loaded by the array, which brings the model to -24.8 dBm.
+
 Detector law fitted outside its range
    The first detector fit searched its slope on a grid scaled from the largest
    drop and the smallest power, which missed the true slope by more than the
@@ -482,3 +489,15 @@ Detector law fitted outside its range
    slow_hot). The grid is now centred on the measured small-signal slope, and
    each level's error is weighed by its own drop, so the unit-1 and null
    readings are fitted as closely as the limited levels.
+
+Verification
+------------
+
+Self-test slowed by benches that took more than a core
+   Once the model, logic and flow benches joined the sign-off, the self-test's
+   analysis time at fast_cold rose from 24.4 to 32.3 minutes (CI run of
+   34948b6) against its 40-minute limit. Sign-off runs eight benches at once
+   on eight cores, but the logic bench ran three simulations of its own and the
+   flow used two cores, so up to eleven processes shared the machine. In
+   sign-off the logic bench now runs its cases one at a time, and the flow
+   uses one core.

@@ -26,8 +26,11 @@ SWEEP = 0.4
 # Array output current amplitudes for the buffer's compression, and the time at each
 BUFFER_LEVELS = (0.5e-3, 1e-3, 2e-3, 4e-3, 6e-3, 8e-3, 11e-3, 15e-3)
 BUFFER_DWELL = 0.6e-9
+# Available amplitudes at RFIN for the front end's compression, and the time at each
+FRONT_END_LEVELS = (2e-3, 5e-3, 10e-3, 15e-3, 20e-3, 30e-3, 45e-3, 60e-3)
+FRONT_END_DWELL = 0.8e-9
 # Cycles of the tone taken for the fundamental at the end of each level
-BUFFER_CYCLES = 10
+FIT_CYCLES = 10
 
 
 class FitError(Exception):
@@ -352,17 +355,41 @@ def buffer_output(folder):
             f"tran 0.5p {stop:.4g} 0 0.5p", "linearize v(outp) v(outn)",
             "wrdata buffer_tran.txt v(outp)-v(outn)", ".endc"]
     run(folder, "buffer", deck("oshbeam model fit: buffer compression", subckt, "\n".join(body)))
-    table = read_table(Path(folder) / "buffer_tran.txt", 1)
-    time = np.loadtxt(Path(folder) / "buffer_tran.txt", ndmin=2)[:, 0]
+    return fundamentals(Path(folder) / "buffer_tran.txt", len(BUFFER_LEVELS), BUFFER_DWELL)
+
+
+def front_end_output(folder):
+    """Fundamental at the VGA input at each available amplitude at RFIN, front end
+    loaded by the array, for the front end's compression."""
+    subckt = cut(replace={
+        "xwire_t3_p": ["vshort_p VCC vga_outp dc 0"],
+        "xwire_t3_n": ["vshort_n VCC vga_outn dc 0"],
+    }, drop=BACK_END)
+    stop = len(FRONT_END_LEVELS) * FRONT_END_DWELL
+    # The EMF is twice the available amplitude
+    body = code_drives() + [
+        f"vamplitude amplitude 0 {staircase([2 * level for level in FRONT_END_LEVELS], FRONT_END_DWELL)}",
+        "bsource src 0 v = v(amplitude) * sin(6.283185307 * 35g * time)",
+        "rsource src rfin 50", "rtone tone 0 50",
+        ".option method=trap", ".save v(xdut.vga_inp) v(xdut.vga_inn)", ".control",
+        f"tran 1p {stop:.4g} 0 1p", "linearize v(xdut.vga_inp) v(xdut.vga_inn)",
+        "wrdata front_end_tran.txt v(xdut.vga_inp)-v(xdut.vga_inn)", ".endc"]
+    run(folder, "front_end_large", deck("oshbeam model fit: front-end compression", subckt, "\n".join(body)))
+    return fundamentals(Path(folder) / "front_end_tran.txt", len(FRONT_END_LEVELS), FRONT_END_DWELL)
+
+
+def fundamentals(path, count, dwell):
+    """The 35 GHz amplitude over the last cycles of each level of a stepped run."""
+    table = read_table(path, 1)
+    time = np.loadtxt(path, ndmin=2)[:, 0]
     amplitudes = []
-    for index in range(len(BUFFER_LEVELS)):
-        end = (index + 1) * BUFFER_DWELL
-        window = (time > end - BUFFER_CYCLES / FREQ) & (time <= end)
-        if window.sum() < 20 * BUFFER_CYCLES:
-            raise FitError(f"buffer run: too few points in level {index}")
+    for index in range(count):
+        end = (index + 1) * dwell
+        window = (time > end - FIT_CYCLES / FREQ) & (time <= end)
+        if window.sum() < 10 * FIT_CYCLES:
+            raise FitError(f"{path}: too few points in level {index}")
         phase = 2 * np.pi * FREQ * time[window]
-        signal = table[window, 0]
-        amplitudes.append(2 * abs(np.mean(signal * np.exp(-1j * phase))))
+        amplitudes.append(2 * abs(np.mean(table[window, 0] * np.exp(-1j * phase))))
     return np.array(amplitudes)
 
 
@@ -374,12 +401,15 @@ def tanh_fundamental(amplitude, saturation):
     return 2 * np.mean(wave * np.sin(angle), axis=1)
 
 
-def fit_buffer(currents, amplitudes):
-    """out_sat that makes s tanh through the small-signal gain give each fundamental."""
-    currents = np.asarray(currents, dtype=float)
+def fit_saturation(drives, amplitudes):
+    """Saturation s that makes s tanh through the small-signal gain give each
+    fundamental, and the largest relative error."""
+    drives = np.asarray(drives, dtype=float)
     amplitudes = np.asarray(amplitudes, dtype=float)
-    gain = amplitudes[0] / currents[0]
-    linear = gain * currents
+    if len(drives) != len(amplitudes) or len(drives) < 3 or np.any(amplitudes <= 0):
+        raise FitError("a compression fit needs three or more positive levels")
+    gain = amplitudes[0] / drives[0]
+    linear = gain * drives
     best = None
     for saturation in np.geomspace(0.05, 20, 500):
         error = float(np.max(np.abs(tanh_fundamental(linear, saturation) - amplitudes) / amplitudes))
@@ -493,7 +523,10 @@ def fit(folder):
         parameters[f"unit{unit}_{side}_gain"], parameters[f"unit{unit}_{side}_phase"] = polar(value)
     parameters["vga_in_sat"] = saturation
     buffer_amplitudes = buffer_output(folder / "buffer")
-    out_sat, out_sat_error = fit_buffer(BUFFER_LEVELS, buffer_amplitudes)
+    out_sat, out_sat_error = fit_saturation(BUFFER_LEVELS, buffer_amplitudes)
+    front_end_amplitudes = front_end_output(folder / "front_end_large")
+    fe_sat, fe_sat_error = fit_saturation(FRONT_END_LEVELS, front_end_amplitudes)
+    parameters["fe_sat"] = fe_sat
     parameters["out_sat"] = out_sat
     parameters["out_gain"], parameters["out_phase"] = polar(back["output_off"])
     parameters["out_full_gain"], parameters["out_full_phase"] = polar(back["output_full"])
@@ -507,7 +540,8 @@ def fit(folder):
         if not math.isfinite(value):
             raise FitError(f"{name} is not finite")
     figures = {"detector_law_error_mv": 1000 * law_error, "unit_one_amplitude_mv": 1000 * unit_one,
-               "compression_fit_error": saturation_error, "buffer_fit_error": out_sat_error}
+               "compression_fit_error": saturation_error, "buffer_fit_error": out_sat_error,
+               "front_end_fit_error": fe_sat_error}
     return parameters, figures
 
 

@@ -27,6 +27,7 @@ module oshbeam(rfin, tone, tone_on, en0, en1, en2, en3, sgn0, sgn1, sgn2, sgn3, 
     parameter real fe_phase = 0;
     parameter real tone_gain = 1 from [0:inf);
     parameter real tone_phase = 0;
+    parameter real fe_sat = 10 from (0:inf);
     parameter real vga_in_sat = 0.2 from (0:inf);
 
     // Gm units, VGA input to differential output current, per sign
@@ -124,9 +125,9 @@ module oshbeam(rfin, tone, tone_on, en0, en1, en2, en3, sgn0, sgn1, sgn2, sgn3, 
         I(tone_lag) <+ ddt(V(tone_lag) / omega);
         tone_quadrature = 2 * V(tone_lag) - V(tone, gnd);
 
-        // Front end and test tone into the VGA input
-        V(vga_in) <+ rotate(V(rfin, gnd), rfin_quadrature, fe_gain, fe_phase)
-            + tone_enable * rotate(V(tone, gnd), tone_quadrature, tone_gain, tone_phase);
+        // Front end and test tone into the VGA input, compressed by Q1 and the cascode
+        V(vga_in) <+ fe_sat * tanh((rotate(V(rfin, gnd), rfin_quadrature, fe_gain, fe_phase)
+            + tone_enable * rotate(V(tone, gnd), tone_quadrature, tone_gain, tone_phase)) / fe_sat);
 
         // Input pair compression
         V(vga_drive) <+ vga_in_sat * tanh(V(vga_in) / vga_in_sat);

@@ -50,10 +50,10 @@ def test_tanh_fundamental_small_and_large():
     assert fitting.tanh_fundamental(1000.0, 1.0)[0] == pytest.approx(4 / math.pi, rel=0.01)
 
 
-def test_buffer_saturation_recovered():
+def test_saturation_recovered():
     currents = np.array([0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3, 15e-3])
     amplitudes = fitting.tanh_fundamental(75 * currents, 0.9)
-    saturation, error = fitting.fit_buffer(currents, amplitudes)
+    saturation, error = fitting.fit_saturation(currents, amplitudes)
     assert saturation == pytest.approx(0.9, rel=0.03)
     assert error < 0.01
 
@@ -129,3 +129,26 @@ def test_code_levels_follow_the_codes():
     levels = [float(value) for value in text[4:-1].split()[3::4]]
     expected = [1.2 if code[1] & 1 else 0.0 for code in compare.SELFTEST_CODES]
     assert levels == expected
+
+
+def test_saturation_needs_positive_levels():
+    with pytest.raises(fitting.FitError):
+        fitting.fit_saturation([1e-3, 2e-3, 4e-3], [0.1, 0.0, 0.3])
+    with pytest.raises(fitting.FitError):
+        fitting.fit_saturation([1e-3, 2e-3], [0.1, 0.2])
+
+
+def test_fundamentals_of_a_stepped_tone(tmp_path):
+    dwell = 0.8e-9
+    time = np.arange(0, 2 * dwell, 0.5e-12)
+    amplitude = np.where(time < dwell, 0.1, 0.25)
+    wave = amplitude * np.sin(2 * np.pi * 35e9 * time + 0.3)
+    path = tmp_path / "tran.txt"
+    np.savetxt(path, np.column_stack([time, wave]))
+    found = fitting.fundamentals(path, 2, dwell)
+    assert found == pytest.approx([0.1, 0.25], rel=1e-3)
+    with pytest.raises(fitting.FitError):
+        fitting.fundamentals(path, 3, dwell)
+    path.write_text("0 abc\n")
+    with pytest.raises(fitting.FitError):
+        fitting.fundamentals(path, 1, dwell)

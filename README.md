@@ -4,10 +4,10 @@ oshbeam is one receive element of a Cartesian phased array for 5G NR between
 26 and 43 GHz, on IHP SG13G2. It takes one antenna element from its pad to one
 axis of the array's weight: a low-noise front end, a VGA of current-steered Gm
 units weighted 1, 2, 3 and 6, each with its own sign bit, and a 50 ohm
-emitter-follower buffer. Every stage is coupled by a loosely coupled
-transformer whose two windings resonate near mid-band (double-resonant
-coupling), and the stages are staggered so that each lifts the band edges
-that the one before it loses. A self-test path (an HBT power detector, a
+emitter-follower buffer. Every stage is coupled by a transformer whose two
+windings resonate with the capacitance that they see (double-resonant
+coupling; T2 and T3 loosely, T1 tightly), and the stages are staggered so that
+each lifts the band edges that the one before it loses. A self-test path (an HBT power detector, a
 sampler, an autozeroed StrongARM comparator and its sequencer) lets a tester
 with only DC and low-frequency pins screen every Gm unit and its polarity with
 an on-chip 35 GHz tone.
@@ -25,7 +25,7 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 ## Results
 
 The figures below come from the `signoff run` in `.ci/run` on a clean clone of
-commit 622784f, at maximum magnitude. Every bench of the whole chain
+commit 34948b6, at maximum magnitude. Every bench of the whole chain
 (S-parameters, noise, steps, receive, power and the self-test) simulates the
 VGA unit array from its extracted layout and the other blocks as schematics
 with estimated wire loads. The hold droop and the comparator's offset are
@@ -51,14 +51,28 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 | Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.415 | 1.407 | 1.345 | 1.530 | 1.356 |
 | Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.396 | 1.377 |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
+| Model gain against transistors, 35 GHz, 24 weights, largest gap (dB) | at most 0.5 | 0.019 | 0.020 | 0.052 | 0.009 | 0.021 |
+| Unit-1 reading of the fitted model (mV) | at least 5 | 173.8 | 78.2 | 16.1 | 213.9 | 144.4 |
+| Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0005 | 0.0090 | 0.0025 | 0.0003 | 0.0002 |
 
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
 passes at every corner, and DONE rises at 81.3 ns. At the fast corners VDD_LV
 is 1.32 V, the thin-oxide limit itself, and a kit cell switching on that rail
 overshoots it on every edge, so that row is pending with its best figure (the
 design notes give the three changes tried and why none can meet it). The
-self-test's analysis took 15.2 to 24.4 minutes a corner in that CI run, and
-the whole `.ci/run` took 32 minutes.
+self-test's analysis took 20.2 to 32.3 minutes a corner in that CI run, and
+the whole `.ci/run` took 47 minutes.
+
+The model (`model/oshbeam.va`, OpenVAF) takes its parameters from block
+simulations at each corner and is compared with the transistor chain at every
+signed weight; the model rows above come from that comparison, with the
+extracted array in the block runs. The self-test logic passes its
+self-checking bench around the model (the nominal circuit and 27 single-unit
+faults, 0 failures), has no unknown output after reset in Icarus, and routes
+in the stock OpenROAD flow with no violation and 0.108 ns of slack at the slow
+corner and 0.127 ns at the fast corner at 400 MHz with a 5% derate. Four
+planted faults (a crossed steering pair, a small test capacitor, a slip in the
+layout's cell order and one in the logic's code table) are each caught.
 
 Supply power at typical is 62.4 mW (limit 70 mW). Over 20 fixed-seed mismatch
 samples at typical the gain step error is at most 0.57 dB for w = 2 to 12 and
@@ -66,11 +80,12 @@ samples at typical the gain step error is at most 0.57 dB for w = 2 to 12 and
 0.19 mV (limit 0.25 mV, a twentieth of the smallest unit-1 reading the project
 allows). IP1dB at typical is -25.8 dBm (stretch limit -30 dBm), and the phase
 spread across magnitudes is at most 0.93 degrees (stretch limit 6). Rows not
-met or not built yet are listed in `signoff/pending`.
+met are listed in `signoff/pending` with their best figures.
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit
+The project needs ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and
 `signoff`, the sign-off command of this machine. `signoff` is a tool that the
 project needs, not part of it. The last line of a `signoff run` is its
@@ -92,8 +107,11 @@ at every corner and over mismatch, and `.ci/run` installs the packages, builds
 the logic, runs the tests and the sign-off, and prints `signoff/pending`.
 `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, `make blocks` the chain and detector block benches at
-every corner, and `make selftest-faults` six planted unit faults through the
-transistor self-test; each records its result in doc/records.
+every corner, `make selftest-faults` six planted unit faults through the
+transistor self-test, `make records` the model's compression at every corner,
+`make logic-records` the logic bench around the model at every corner and at
+10 MHz, and `make sizing` the transformer stagger; each records its result in
+doc/records.
 
 ## Layout of the project
 
@@ -102,11 +120,13 @@ transistor self-test; each records its result in doc/records.
 | circuits/ | one block a file as a hand-written SPICE subcircuit, the top level `oshbeam.sp`, and the lumped inductor, transformer and wire models |
 | layout/ | the gdstk script of the drawn VGA unit array and its plot |
 | rtl/ | `selftest.sv`, the self-test sequencer and the mission-mode weight pass-through |
-| benches/ | ngspice decks of the benches, and the logic testbench; benches/blocks/ holds the block decks and their records configuration |
+| model/ | the Verilog-A model of the chain and detector, the sampler and comparator models of the logic bench, and the fit from block runs |
+| flow/ | the stock OpenROAD flow script, its configuration and constraints |
+| benches/ | ngspice decks of the benches, the logic benches and the records configuration; benches/blocks/ holds the block decks and their configuration |
 | measure/ | post-processing of the benches (scikit-rf for S-parameters) |
 | sizing/ | gm/IC and fT tables of npn13G2 and the transformer stagger |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | doc/ | the datasheet, the design review and the design notes |
-| tests/ | tests of the measurement code, with their cases |
+| tests/ | tests of the measurement, fitting and parsing code, with their cases and the planted faults |
 
 scikit-rf is used as served by PyPI (2.3.0).
