@@ -477,11 +477,11 @@ Model
 ``model/oshbeam.va`` is the receive chain and detector as a Verilog-A model,
 compiled by OpenVAF during the build. It holds the gain and phase of every
 stage at 35 GHz, the sign and gain of each Gm unit, the compression of the VGA
-input pair and of the buffer, and the detector's law:
+front end, of the VGA input pair and of the buffer, and the detector's law:
 
 .. code-block:: text
 
-   v_vga  = G_fe e^(j phi_fe) v_rfin + TONE_ON G_tone e^(j phi_tone) v_tone
+   v_vga  = s_fe tanh((G_fe e^(j phi_fe) v_rfin + TONE_ON G_tone e^(j phi_tone) v_tone) / s_fe)
    i_out  = sum over units k of EN_k y_k(SGN_k) s_in tanh(v_vga / s_in)
    v_out  = s_out tanh(Z_out(n) i_out / s_out)       into 2 x 50 ohm
    v_t3   = Z_t3(n) i_out                           outputs open
@@ -512,6 +512,9 @@ one bench to another.
    * - G_tone, phi_tone
      - the same with RFIN open and the tone switch closed, per available volt
        at TONE
+   * - s_fe
+     - transient of the same front end at eight available amplitudes at RFIN
+       from 2 to 60 mV
    * - y_k for each unit and sign
      - .ac of the array with its driver and bias, each unit alone, output
        current into AC shorts per volt at its input
@@ -527,9 +530,11 @@ one bench to another.
      - transient of the detector at ten amplitudes from zero to twelve times
        the unit-1 amplitude at T3's secondary
 
-The table gives the comparison from the CI run of 34948b6, with the extracted
-array in the block runs and in the chain. The transistor unit-1 reading is the
-self-test bench's, with the logic running at 400 MHz.
+The table gives the comparison from ``signoff sim`` of the model bench at
+every corner on commit dd5d5c3, with the extracted array in the block runs and
+in the chain. The transistor unit-1 reading is the self-test bench's in the CI
+run of 34948b6, whose circuits are the same, with the logic running at
+400 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -557,11 +562,11 @@ self-test bench's, with the logic running at 400 MHz.
      - 0.16
    * - Unit-1 reading, model (mV)
      - at least 5
-     - 173.8
-     - 78.2
+     - 172.3
+     - 78.0
      - 16.1
-     - 213.9
-     - 144.4
+     - 213.8
+     - 140.7
    * - Unit-1 reading, transistors (mV)
      - at least 5
      - 145.0
@@ -591,12 +596,12 @@ and no settling of one code into the next. The model's reading and null rows
 (model_reading, model_nulls) run at every corner in a few minutes, beside the
 transistor self-test's rows.
 
-Compression through the model is a record (``make records``, model fitted at
-each corner with the extracted array, on the circuits of the CI run). At
-typical the model gives an input 1 dB compression point of -23.5 dBm against
--25.75 dBm from the transistor chain's compression bench, so it is 2.2 dB
-optimistic there. The model compresses only at the VGA input pair and at the
-buffer, while Q1 and the cascode also compress in the chain.
+Compression through the model is a record (``make records`` on commit
+dd5d5c3, model fitted at each corner with the extracted array). At typical the
+model gives an input 1 dB compression point of -24.8 dBm against -25.75 dBm
+from the transistor chain's compression bench in the CI run, so it is about
+1 dB optimistic there. Each of its three saturations is a tanh fitted to its
+own block, and the chain's stages interact more than that.
 
 .. list-table::
    :header-rows: 1
@@ -608,11 +613,11 @@ buffer, while Q1 and the cascode also compress in the chain.
      - fast_cold
      - fast_hot
    * - Input 1 dB compression point, model (dBm)
-     - -23.5
-     - -24.4
-     - -20.3
-     - -25.9
-     - -23.2
+     - -24.8
+     - -25.6
+     - -21.9
+     - -28.0
+     - -24.9
    * - Small-signal gain, model, 35 GHz (dB)
      - 22.2
      - 19.1
@@ -667,8 +672,16 @@ Self-test logic
      - 0.127
 
 The logic bench checks PASS on SO as DONE rises for every case, and each
-result bit whose decision the fault makes clear. A fault must read FAIL. The
-same bench at every corner and at 10 MHz is a record (``make logic-records``).
+result bit whose decision the fault makes clear. A fault must read FAIL.
+
+The same bench around the model fitted at every corner is a record (``make
+logic-records`` on commit dd5d5c3, extracted array in the fits). At 400 MHz
+every corner gives 0 failures in 28 cases. At 10 MHz, the bottom of CLK's
+range, the nominal circuit passes and a crossed unit 1 fails at every corner,
+with DONE at 2951 ns and the model's unit-1 reading from 14.5 mV (slow_hot) to
+213.8 mV (fast_cold). A 10 MHz case takes 5.5 to 7 minutes, so the other
+faults run at 400 MHz only. The transistor comparator's hold over a 10 MHz
+sequence is not shown by any run.
 
 VGA array layout
 ----------------

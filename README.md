@@ -52,8 +52,12 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 | Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.396 | 1.377 |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
 | Model gain against transistors, 35 GHz, 24 weights, largest gap (dB) | at most 0.5 | 0.019 | 0.020 | 0.052 | 0.009 | 0.021 |
-| Unit-1 reading of the fitted model (mV) | at least 5 | 173.8 | 78.2 | 16.1 | 213.9 | 144.4 |
+| Unit-1 reading of the fitted model (mV) | at least 5 | 172.3 | 78.0 | 16.1 | 213.8 | 140.7 |
 | Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0005 | 0.0090 | 0.0025 | 0.0003 | 0.0002 |
+
+The three model rows come from `signoff sim` of the model bench at every
+corner on commit dd5d5c3, which added the front end's compression to the
+model; the gain gaps are those of the CI run.
 
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
 passes at every corner, and DONE rises at 81.3 ns. At the fast corners VDD_LV
