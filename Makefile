@@ -8,7 +8,7 @@ BENCHES = sparam noise steps receive power compression droop offset model rtlche
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps rtl rtlcheck probes layout test typical signoff records crossings blocks selftest-faults sizing clean
+.PHONY: all build deps rtl rtlcheck probes layout test typical signoff records crossings blocks selftest-faults selftest-mismatch sizing clean
 
 all: build
 
@@ -131,6 +131,21 @@ selftest-faults: build deps
 	  --output doc/records/selftest_faults.md > build/selftest_faults/run.log 2>&1; \
 	  echo "exit status $$?" >> build/selftest_faults/run.log
 	cp build/selftest_faults/run.log doc/records/selftest_faults.log
+
+# The whole-chip self-test over eight fixed-seed mismatch samples at slow_hot and
+# typical, each sample's pass, reading, zero-code output and nulls recorded
+MISMATCH_CORNERS = slow_hot,typical
+MISMATCH_FIGURES = reading_one_mv,zero_v,null_mv,null_ratio,done_ns
+
+selftest-mismatch: build deps
+	@mkdir -p doc/records build/records
+	$(SIGNOFF) sim benches/records.toml selftest_samples --corner $(MISMATCH_CORNERS) --samples 8 -j $(JOBS) \
+	  --out build/records/selftest_mismatch > build/records/selftest_mismatch.log 2>&1; \
+	  echo "exit status $$?" >> build/records/selftest_mismatch.log
+	cp build/records/selftest_mismatch.log doc/records/selftest_mismatch.log
+	$(PYTHON) doc/samples_summary.py build/records/selftest_mismatch/spec --bench selftest_samples \
+	  --corners $(MISMATCH_CORNERS) --samples 8 --figures $(MISMATCH_FIGURES) --passing pass \
+	  --output doc/records/selftest_mismatch.md
 
 # Thin-oxide probes of the steering driver's block deck, on the driver and array alone
 build/probes/driver.sp: benches/blocks/driver.sp circuits/oshbeam.sp circuits/vga_driver.sp circuits/vga_array.sp measure/probes.py

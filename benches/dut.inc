@@ -11,4 +11,4 @@ iref_buf vcc iref_buf 100u
 iref_det vcc iref_det 100u
 iref_cmp vcc iref_cmp 100u
 xdut rfin tone outp outn vcc vdd_lv 0 iref_lna1 iref_lna2 iref_vga iref_buf iref_det iref_cmp
-+ en0 en1 en2 en3 sgn0 sgn1 sgn2 sgn3 tone_on track_zero track_one share autozero latch cmp oshbeam
++ en0 en1 en2 en3 sgn0 sgn1 sgn2 sgn3 tone_on track_zero track_one share autozero latch cmp detector_zero oshbeam

@@ -22,13 +22,13 @@ abridge_in [clk_pin rst_pin test_pin weight_pin weight_pin weight_pin weight_pin
 * Self-test logic
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["${vvp}"] delay=10p
 alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d wsgn0_d cmp_d]
-+ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
++ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d detector_zero_d]
 + selftest_logic
 
 * Logic outputs
 .model dac_lv dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} input_load=1e-15 t_rise=50p t_fall=50p)
-abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
-+ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done] dac_lv
+abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d detector_zero_d]
++ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done detector_zero_logic] dac_lv
 
 * Pin drive, a cell's output resistance and a short route
 .subckt logic_pin out pin
@@ -49,6 +49,7 @@ xpin_track_one track_one_logic track_one logic_pin
 xpin_share share_logic share logic_pin
 xpin_autozero autozero_logic autozero logic_pin
 xpin_latch latch_logic latch logic_pin
+xpin_detector_zero detector_zero_logic detector_zero logic_pin
 
 * A flop input and its route load CMP
 ccmp cmp 0 10f

@@ -24,13 +24,13 @@ abridge_in [clk_pin rst_pin test_pin weight_pin weight_pin weight_pin weight_pin
 * Self-test logic, built by make rtl
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest.vvp"] delay=10p
 alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d wsgn0_d cmp_d]
-+ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
++ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d detector_zero_d]
 + selftest_logic
 
 * Logic outputs
 .model dac_lv dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} input_load=1e-15 t_rise=50p t_fall=50p)
-abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
-+ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done] dac_lv
+abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d detector_zero_d]
++ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done detector_zero_logic] dac_lv
 
 * Pin drive
 * Each logic output reaches its pin through a cell's output resistance and a
@@ -53,6 +53,7 @@ xpin_track_one track_one_logic track_one logic_pin
 xpin_share share_logic share logic_pin
 xpin_autozero autozero_logic autozero logic_pin
 xpin_latch latch_logic latch logic_pin
+xpin_detector_zero detector_zero_logic detector_zero logic_pin
 
 * A flop input and its route load CMP
 ccmp cmp 0 10f
@@ -72,8 +73,8 @@ rtone_src tone_src tone 50
 * about 20% of the run, mostly rejected timepoints.
 .option method=trap interp warn=1 reltol=2e-3
 .save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
-* DONE rises at 81.3 ns, and every simulated ns costs about 20 s of CPU
-.tran 2p 82n 0 2p
+* DONE rises at 86.3 ns, and every simulated ns costs about 20 s of CPU
+.tran 2p 87n 0 2p
 
 .control
 run
@@ -84,6 +85,7 @@ meas tran v_one find v(xdut.det) when v(track_one)=0.6 fall=1
 let read_one = v_zero - v_one
 let reading_one_mv = 1000 * read_one
 echo "reading_one_mv = $&reading_one_mv"
+echo "zero_v = $&v_zero"
 
 * Read each decision as the latch phase ends, steps 3 to 12
 * Step 3 is the zero code, 4 to 7 the nulls, 8 is +3-2, and 9 to 12 are the units alone.
@@ -108,14 +110,16 @@ while step le 12
   let step = step + 1
 end
 let null_ratio = null_max / read_one
+let null_mv = 1000 * null_max
 echo "null_ratio = $&null_ratio"
+echo "null_mv = $&null_mv"
 
 * Check PASS on SO as DONE rises, and DONE at the end
 meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
 let read_time = done_time + 0.3e-9
 meas tran so_done find v(so) at=$&read_time
-meas tran done_end find v(done) at=81.9n
+meas tran done_end find v(done) at=86.9n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"

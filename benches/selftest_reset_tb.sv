@@ -4,7 +4,7 @@
 module selftest_reset_tb;
 
     localparam real PERIOD = 2.5;
-    localparam int OUTPUT_BITS = 16;
+    localparam int OUTPUT_BITS = 17;
 
     logic clk = 1'b0;
     logic clock_running = 1'b0;
@@ -14,7 +14,7 @@ module selftest_reset_tb;
     logic [3:0] w_sgn = 4'b0110;
     logic cmp = 1'b0;
     logic [3:0] en, sgn;
-    logic tone_on, track_zero, track_one, share, autozero, latch, so, done;
+    logic tone_on, track_zero, track_one, share, autozero, latch, so, done, detector_zero;
 
     int checks = 0;
     int unknown_outputs = 0;
@@ -35,13 +35,14 @@ module selftest_reset_tb;
         .autozero(autozero),
         .latch(latch),
         .so(so),
-        .done(done)
+        .done(done),
+        .detector_zero(detector_zero)
     );
 
     always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
     function automatic logic [OUTPUT_BITS-1:0] outputs();
-        return {en, sgn, tone_on, track_zero, track_one, share, autozero, latch, so, done};
+        return {en, sgn, tone_on, track_zero, track_one, share, autozero, latch, so, done, detector_zero};
     endfunction
 
     function automatic int count_unknown(logic [OUTPUT_BITS-1:0] bits);
@@ -71,6 +72,7 @@ module selftest_reset_tb;
             if ($isunknown(latch)) $display("        latch = %b", latch);
             if ($isunknown(so)) $display("        so = %b", so);
             if ($isunknown(done)) $display("        done = %b", done);
+            if ($isunknown(detector_zero)) $display("        detector_zero = %b", detector_zero);
         end
     endtask
 

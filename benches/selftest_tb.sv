@@ -5,11 +5,12 @@ module selftest_tb;
 
     localparam int DWELL = 2;
     localparam int SETUP_DWELL = 3;
+    localparam int SETTLE = 2;
     localparam real PERIOD = 2.5;
     localparam real V0 = 0.5;
     localparam real UNIT_READING = 0.010;
-    // IDLE, twelve steps, and the cycle in which the last decision lands
-    localparam int DONE_CYCLES = 1 + 2 * SETUP_DWELL + 10 * DWELL + 2;
+    // IDLE, the detector's settling, twelve steps, and the cycle in which the last decision lands
+    localparam int DONE_CYCLES = 1 + SETTLE + 2 * SETUP_DWELL + 10 * DWELL + 2;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -18,7 +19,7 @@ module selftest_tb;
     logic [3:0] w_sgn = 4'b0000;
     logic cmp = 1'b0;
     logic [3:0] en, sgn;
-    logic tone_on, track_zero, track_one, share, autozero, latch, so, done;
+    logic tone_on, track_zero, track_one, share, autozero, latch, so, done, detector_zero;
 
     int passed = 0;
     int failed = 0;
@@ -30,9 +31,10 @@ module selftest_tb;
     logic [3:0] sgn_stuck_0 = '0;
 
     real reading_now, reading, hold_zero, hold_one, threshold;
-    logic [15:0] outputs;
+    logic [16:0] outputs;
+    realtime detector_release, zero_sample;
 
-    selftest #(.DWELL(DWELL), .SETUP_DWELL(SETUP_DWELL)) dut (.*);
+    selftest #(.DWELL(DWELL), .SETUP_DWELL(SETUP_DWELL), .SETTLE(SETTLE)) dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -48,6 +50,10 @@ module selftest_tb;
     // The steering driver, detector and preamp delay a code by at least 1.5 ns
     always @* reading_now = detector((en | en_stuck_1) & ~en_stuck_0, (sgn | sgn_stuck_1) & ~sgn_stuck_0);
     always @(reading_now) reading <= #1.5 reading_now;
+
+    // Release of the detector's offset storage and the zero sample
+    always @(negedge detector_zero) detector_release = $realtime;
+    always @(negedge track_zero) zero_sample = $realtime;
 
     // Sampler model
     always @(posedge clk) begin
@@ -110,6 +116,8 @@ module selftest_tb;
         run_selftest(word, cycles);
         $display("  DONE after %0d cycles, PASS %b, results %b, then %b", cycles, word[0], word[10:1], word[11]);
         check({name, ": DONE cycle"}, cycles == DONE_CYCLES);
+        check({name, ": detector released a cycle or more before the zero sample"},
+              zero_sample - detector_release >= PERIOD - 0.01);
         check({name, ": no unknown on SO, DONE held"}, !$isunknown(word));
         check({name, ": PASS with DONE"}, word[0] == expect_pass);
         check({name, ": result bits after DONE"}, word[10:1] == expect_bits);
@@ -127,7 +135,7 @@ module selftest_tb;
         #0.1;
         rst_n = 1'b0;
         #1;
-        outputs = {en, sgn, tone_on, track_zero, track_one, share, autozero, latch, so, done};
+        outputs = {en, sgn, tone_on, track_zero, track_one, share, autozero, latch, so, done, detector_zero};
         check("reset: outputs known", !$isunknown(outputs));
 
         // Mission mode
@@ -139,7 +147,8 @@ module selftest_tb;
         #0.1;
         check("mission: weight passes through", en == 4'b1010 && sgn == 4'b0110);
         check("mission: tone off, not done", !tone_on && !done && !so);
-        check("mission: sampler tracks, comparator autozeroes", track_zero && track_one && autozero && !share && !latch);
+        check("mission: sampler tracks, comparator and detector autozero",
+              track_zero && track_one && autozero && detector_zero && !share && !latch);
         w_en = 4'b0000;
         w_sgn = 4'b0000;
 

@@ -1,8 +1,8 @@
 * oshbeam receive element
-* Logic-facing pins (EN, SGN, TONE_ON, sampler and comparator phases, CMP) are
+* Logic-facing pins (EN, SGN, TONE_ON, detector, sampler and comparator phases, CMP) are
 * driven by the self-test logic, which passes W_EN and W_SGN in mission mode.
 .subckt oshbeam RFIN TONE OUTP OUTN VCC VDD_LV GND IREF_LNA1 IREF_LNA2 IREF_VGA IREF_BUF IREF_DET IREF_CMP
-+ EN0 EN1 EN2 EN3 SGN0 SGN1 SGN2 SGN3 TONE_ON TRACK_ZERO TRACK_ONE SHARE AUTOZERO LATCH CMP
++ EN0 EN1 EN2 EN3 SGN0 SGN1 SGN2 SGN3 TONE_ON TRACK_ZERO TRACK_ONE SHARE AUTOZERO LATCH CMP DETECTOR_ZERO
 
 * pads
 xpad_rfin RFIN GND cparasitic c=35f

@@ -40,8 +40,9 @@ in ``signoff/pending``.
        stopped at 250 ns, so DONE never rose.
      - high
      - The bench fails unless DONE rises before its end. The sequence has
-       since grown by one code (case 11) and moved to 400 MHz (case 13), and
-       the bench now stops at 82 ns.
+       since grown by one code (case 11), moved to 400 MHz (case 13) and
+       gained two cycles for the detector's release (case 19), and the bench
+       now stops at 87 ns.
      - ``selftest`` prints ``done_ns`` and fails without DONE.
    * - 4
      - With constant bench references gm falls by 300/398 at 125 C. With fT
@@ -158,8 +159,8 @@ by hand on the first landing's circuits. Its findings follow.
      - fast_cold ran at 18.2 s per simulated ns, so 100 ns would take
        30.3 minutes with nothing left for the extracted array.
      - medium
-     - The compares take two cycles of 400 MHz, so the bench stops at 82 ns,
-       and it allows itself 40 minutes. KLU was tried and dropped, because its
+     - The compares take two cycles of 400 MHz, so the bench stops at 82 ns
+       (87 ns since case 19), and it allows itself 40 minutes. KLU was tried and dropped, because its
        operating point fails at slow_hot.
      - The analysis time of ``selftest`` at each corner, which the CI log
        lists, in the datasheet's run-time table (15.2 to 24.4 minutes in the
@@ -171,3 +172,80 @@ the three-way steered cells, weight steps over the kit's 10% per-instance area
 mismatch, the mirrored nulls against a stuck sign bit, the quarter threshold by
 charge sharing, S11 with up to 10 fF of tone capacitor, and the off-steering
 ratio.
+
+A third review took the self-test on mismatched dies with its own noise, and
+the drawn front end. It read the landed circuits and the kit's mismatch model
+and worked the cases by hand. The noise of case 17 was then measured with
+.noise of the landed detector. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The unit-1 signal at the detector's first gain stage is 0.26 mV at
+       slow_hot, against about 45 nV/sqrt(Hz) of rectifier shot and load noise
+       over a few hundred MHz. After the gain that is tens of millivolts rms
+       at each decision against a 3.2 mV margin, so the noiseless benches
+       pass while silicon would decide at random.
+     - high
+     - Every decision's margin is at least 6 times the rms noise at the
+       decision at every corner. A tuned 35 GHz stage raises the amplitude
+       at the rectifiers, and the rectifier output is band-limited.
+     - ``detector`` prints ``noise_mv`` and ``margin_ratio`` at every corner
+       (row detector_margin). ``core_mismatch`` decides with a seeded noise
+       source sized from that .noise (row core_mismatch).
+   * - 18
+     - Offset stored on a bipolar base drains at about 12 mV/us (28 to 83 nA
+       into 1 pF), 0.33 V over the 4 us of a 10 MHz sequence, and an nmos
+       reset switch has only 0.44 to 0.56 V of gate drive at that node.
+     - high
+     - Offset storage on thick-oxide MOS gates, reset by switches with gate
+       drive at the node's level.
+     - ``detector`` over 20 samples at slow_hot, typical and fast_cold (row
+       detector_reading_mismatch); the core bench at 10 MHz
+       (``make core-records``).
+   * - 19
+     - Resetting the detector's storage with AUTOZERO would release it a
+       cycle after TRACK_ZERO falls, so V0 would miss the release step that
+       V1 and every compare carry.
+     - high
+     - A logic phase of its own, DETECTOR_ZERO, is released two cycles before
+       TRACK_ZERO falls.
+     - ``rtlcheck`` checks the release against the zero sample in every
+       scenario (row selftest_cases); ``selftest`` reads the zero code at
+       step 3 against V0 at every corner (row selftest_pass).
+   * - 20
+     - Storing only the rectifier-against-replica offset leaves the first
+       gain stage's own pair offset, about 1.2 VT sigma at the limiter, which
+       scales the unit-1 reading by 0.70 at one sigma and 0.29 at two.
+     - high
+     - Offset storage ahead of every gain stage that could saturate.
+     - ``detector`` reading over 20 samples at slow_hot, typical and
+       fast_cold (row detector_reading_mismatch); the whole-chip self-test
+       over 8 samples at slow_hot and typical (``make selftest-mismatch``).
+   * - 21
+     - The kit's fixed npn13G2 cell is Nx = 1, so a drawn Q1 is ten
+       instances and each cascode device eight, each with its own substrate
+       network. Q1's collector capacitance rises from about 5 to 14 fF,
+       which detunes T1 and T2 by about a tenth with 0.19 dB of noise margin
+       left at slow_hot.
+     - high
+     - The front-end schematic moves to the parallel-instance form with its
+       base and emitter metal resistance estimated, and the margin is
+       recovered there before the front end is drawn.
+     - ``noise`` at slow_hot on the parallel-instance schematic, then with
+       both front-end blocks extracted. Not built yet, listed in
+       ``signoff/pending``.
+
+The third review also checked and found sound: the code table and the
+expected decisions bit by bit, the order of the zero sample, autozero, unit-1
+code, hold and share, the quarter threshold and CMP's polarity, the
+comparator's output-storage delay of about 0.3 ns, the mismatch figures of the
+landed detector, the rectifier's thermal time constant, and the kit's 1.6 V
+safe-operating check for sg13_lv devices.

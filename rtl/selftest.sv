@@ -3,7 +3,8 @@
 
 module selftest #(
     parameter int DWELL = 2,          // cycles a step, at least 2
-    parameter int SETUP_DWELL = 3     // cycles of steps 1 and 3, at least 3
+    parameter int SETUP_DWELL = 3,    // cycles of steps 1 and 3, at least 3
+    parameter int SETTLE = 2          // cycles from the detector's release to the zero sample, at least 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,15 +21,17 @@ module selftest #(
     output logic       autozero,
     output logic       latch,
     output logic       so,
-    output logic       done
+    output logic       done,
+    output logic       detector_zero
 );
 
     localparam int STEPS = 12;
     localparam int FIRST_COMPARE = 3;
     localparam int RESULTS = STEPS - FIRST_COMPARE + 1;
-    localparam int COUNT_BITS = $clog2(SETUP_DWELL > DWELL ? SETUP_DWELL : DWELL);
+    localparam int LONGEST = SETTLE > SETUP_DWELL ? SETTLE : SETUP_DWELL;
+    localparam int COUNT_BITS = $clog2(LONGEST > DWELL ? LONGEST : DWELL);
 
-    typedef enum logic [1:0] {IDLE, RUN, LAND, FINISHED} phase_t;
+    typedef enum logic [2:0] {IDLE, SETTLE_DETECTOR, RUN, LAND, FINISHED} phase_t;
 
     phase_t phase;
     logic [3:0] step;
@@ -42,7 +45,7 @@ module selftest #(
     logic [3:0] code_step;
     logic [3:0] code_en, code_sgn;
     logic expect_above;
-    logic track_zero_d, track_one_d, share_d, autozero_d, latch_d, so_d, done_d;
+    logic track_zero_d, track_one_d, share_d, autozero_d, latch_d, so_d, done_d, detector_zero_d;
     logic [3:0] code_en_q, code_sgn_q;
     logic expect_q, so_q, done_q;
 
@@ -88,9 +91,12 @@ module selftest #(
     // The zero switch opens as step 1 starts and autozero ends a cycle later, a cycle before the
     // +1 code arrives, so the comparator's delayed output storage opens on a still detector.
     // The unit-1 switch opens as the +1 code leaves, and sharing starts a cycle after it.
-    assign idle = (phase == IDLE);
+    // The detector releases its offset storage SETTLE cycles before the zero sample, so V0 and
+    // every reading carry the same release step.
+    assign idle = (phase == IDLE) || (phase == SETTLE_DETECTOR);
 
     always_comb begin
+        detector_zero_d = (phase == IDLE);
         track_zero_d = idle;
         autozero_d = idle || ((phase == RUN) && (step == 4'd1) && (count < COUNT_BITS'(SETUP_DWELL - 2)));
         track_one_d = idle || ((phase == RUN) && ((step == 4'd1) || (step == 4'd2 && !last_cycle)));
@@ -125,7 +131,14 @@ module selftest #(
             report_index <= '0;
         end else begin
             case (phase)
-                IDLE: phase <= RUN;
+                IDLE: phase <= SETTLE_DETECTOR;
+                SETTLE_DETECTOR: begin
+                    count <= count + 1'b1;
+                    if (count == COUNT_BITS'(SETTLE - 1)) begin
+                        count <= '0;
+                        phase <= RUN;
+                    end
+                end
                 RUN: begin
                     count <= last_cycle ? '0 : count + 1'b1;
                     if (last_cycle) begin
@@ -160,6 +173,7 @@ module selftest #(
             latch <= 1'b0;
             so_q <= 1'b0;
             done_q <= 1'b0;
+            detector_zero <= 1'b1;
         end else begin
             code_en_q <= code_en;
             code_sgn_q <= code_sgn;
@@ -171,6 +185,7 @@ module selftest #(
             latch <= test && latch_d;
             so_q <= test && so_d;
             done_q <= test && done_d;
+            detector_zero <= !test || detector_zero_d;
         end
     end
 

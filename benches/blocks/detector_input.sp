@@ -20,6 +20,7 @@ rtrack_zero low track_zero 100
 rtrack_one low track_one 100
 rshare low share 100
 rautozero low autozero 100
+rdetector_zero high detector_zero 100
 rlatch low latch 100
 
 * 0 dBm available from 50 ohm

@@ -14,6 +14,7 @@ vidle idle_drive 0 {vdd_lv}
 rtrack_zero idle_drive track_zero 100
 rtrack_one idle_drive track_one 100
 rautozero idle_drive autozero 100
+rdetector_zero idle_drive detector_zero 100
 rtone_on tone_on 0 100
 rshare share 0 100
 rlatch latch 0 100

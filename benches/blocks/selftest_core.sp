@@ -29,13 +29,13 @@ abridge_in [clk_a rst_a test_a weight_a weight_a weight_a weight_a weight_a weig
 * Self-test logic, built with iverilog -g2012 -o build/rtl/selftest.vvp rtl/selftest.sv
 .model selftest_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest.vvp"] delay=10p
 alogic [clk_d rst_d test_d wen3_d wen2_d wen1_d wen0_d wsgn3_d wsgn2_d wsgn1_d wsgn0_d cmp_d]
-+ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
++ [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d detector_zero_d]
 + selftest_logic
 
 * Logic outputs
 .model dac_lv dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} input_load=1e-15 t_rise=50p t_fall=50p)
-abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d]
-+ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done] dac_lv
+abridge_out [en3_d en2_d en1_d en0_d sgn3_d sgn2_d sgn1_d sgn0_d tone_on_d track_zero_d track_one_d share_d autozero_d latch_d so_d done_d detector_zero_d]
++ [en3_logic en2_logic en1_logic en0_logic sgn3_logic sgn2_logic sgn1_logic sgn0_logic tone_on_logic track_zero_logic track_one_logic share_logic autozero_logic latch_logic so done detector_zero_logic] dac_lv
 
 * Pin drive
 * Each logic output reaches its pin through a cell's output resistance and a
@@ -58,6 +58,7 @@ xpin_track_one track_one_logic track_one logic_pin
 xpin_share share_logic share logic_pin
 xpin_autozero autozero_logic autozero logic_pin
 xpin_latch latch_logic latch logic_pin
+xpin_detector_zero detector_zero_logic detector_zero logic_pin
 
 * A flop input and its route load CMP
 ccmp cmp_a 0 10f
@@ -104,7 +105,7 @@ xcmp det thr autozero latch cmp_a vdd_lv 0 iref_cmp strongarm
 * It adds at most 1 pA to the hold leakage
 .option rshunt=1e12
 .option method=gear reltol=1e-4
-.tran 10p 82n 0 10p
+.tran 10p 87n 0 10p
 
 .control
 let v0 = 0.5
@@ -157,13 +158,13 @@ meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
 let read_time = done_time + 0.3e-9
 meas tran so_done find v(so) at=$&read_time
-meas tran done_end find v(done) at=81.9n
+meas tran done_end find v(done) at=86.9n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 
 * Average the VDD_LV current of the sampler and comparator after reset
-meas tran lv_current avg i(vlv) from=12n to=81n
+meas tran lv_current avg i(vlv) from=12n to=86n
 let lv_current_ua = -lv_current * 1e6
 echo "lv_current_ua = $&lv_current_ua"
 
