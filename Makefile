@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typical
-BENCHES = sparam noise steps receive power compression droop offset model rtlcheck logic reset flow selftest
+BENCHES = sparam noise steps receive power compression droop offset detector core_mismatch model rtlcheck logic reset flow selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -188,3 +188,20 @@ logic-records: build deps
 	done; done >> build/records/logic.log
 	cp build/records/logic.log doc/records/logic.log
 	cp build/records/logic/spec/table.md doc/records/logic.md
+
+# The self-test core with mismatch and detector noise at 10 MHz, 20 samples at
+# slow_hot and fast_hot, recorded in doc/records whether it passes or fails
+.PHONY: core-records
+
+core-records: build deps
+	@mkdir -p doc/records build/records
+	$(SIGNOFF) sim benches/records.toml core_mismatch_10mhz --corner slow_hot,fast_hot --samples 20 -j 3 \
+	  --out build/records/core > build/records/core.log 2>&1; \
+	  echo "exit status $$?" >> build/records/core.log
+	@for run in build/records/core/spec/core_mismatch_10mhz/*; do \
+	  echo "== $$(basename $$run)"; \
+	  grep -E "^(decision_[0-9]+|wrong_decisions|threshold_error_mv|decide_split_min_mv|noise_rms_mv|pass) = " $$run/run.log \
+	    || echo "no figures"; \
+	done >> build/records/core.log
+	cp build/records/core.log doc/records/core.log
+	cp build/records/core/spec/table.md doc/records/core.md

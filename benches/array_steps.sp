@@ -3,6 +3,8 @@ oshbeam VGA array gain steps at 35 GHz, array alone
 .include $ROOT/circuits/vga_bias.sp
 .include $ROOT/circuits/buffer.sp
 .include $ROOT/circuits/detector.sp
+.include $ROOT/circuits/detector_amp.sp
+.include $ROOT/circuits/inductor.sp
 
 * supplies and references
 vcc vcc_pin 0 {vdd}
@@ -50,7 +52,11 @@ rloadp outp 0 50
 rloadn outn 0 50
 xwire_det_p t3_sp det_inp wire c=2f
 xwire_det_n t3_sn det_inn wire c=2f
-xdetector det_inp det_inn det det_ref vcc 0 iref_det detector
+* detector in mission mode, preamplifier off and storage reset
+vlv vdd_lv 0 {vdd_lv}
+vtone_on tone_on 0 0
+vdetector_zero detector_zero 0 {vdd_lv}
+xdetector det_inp det_inn det det_ref vcc vdd_lv 0 iref_det tone_on detector_zero detector
 
 .control
 * unit enables for |w| = 1 to 12: unit 1, 2, 3 and 6

@@ -159,9 +159,9 @@ module selftest_tb;
         en_stuck_0 = 4'b1000;
         scenario("unit 6 dead", 1'b0, 10'b01_1110_1011);
         sgn_stuck_0 = 4'b0010;
-        scenario("unit 2 sign stuck positive", 1'b0, 10'b11_1111_1001);
+        scenario("unit 2 sign stuck positive", 1'b0, 10'b11_1110_0111);
         sgn_stuck_1 = 4'b0100;
-        scenario("unit 3 sign stuck negative", 1'b0, 10'b11_1110_1101);
+        scenario("unit 3 sign stuck negative", 1'b0, 10'b11_1111_0011);
 
         // Back to mission mode
         test = 1'b0;

@@ -69,7 +69,7 @@ xwire_outn buf_outn OUTN wire
 * detector, sampler and comparator
 xwire_det_p t3_sp det_inp wire c=2f
 xwire_det_n t3_sn det_inn wire c=2f
-xdetector det_inp det_inn det det_ref VCC GND IREF_DET detector
+xdetector det_inp det_inn det det_ref VCC VDD_LV GND IREF_DET TONE_ON DETECTOR_ZERO detector
 xsampler det threshold TRACK_ZERO TRACK_ONE SHARE VCC VDD_LV GND sampler
 * The detector output falls as the tone grows, so the threshold takes the
 * comparator's positive input and CMP is high for a reading above it.

@@ -1,13 +1,16 @@
 * Zero, unit-1 and quarter hold
 .subckt sampler IN THR TRACK_ZERO TRACK_ONE SHARE VCC VDD_LV GND
 
-* Control buffers
-xbuf_zero zero_lv TRACK_ZERO VDD_LV GND sg13g2_buf_1
-xinv_zero zero_lv_b zero_lv VDD_LV GND sg13g2_inv_1
-xbuf_one one_lv TRACK_ONE VDD_LV GND sg13g2_buf_1
-xinv_one one_lv_b one_lv VDD_LV GND sg13g2_inv_1
-xbuf_share share_lv SHARE VDD_LV GND sg13g2_buf_1
-xinv_share share_lv_b share_lv VDD_LV GND sg13g2_inv_1
+* Control inverters
+* The first inverter of each hold switch drives its level shifter's pull-down directly, and is an
+* inv_2 to be quick into its load. The unit-1 switch opens on the edge that removes the +1 code,
+* and behind a buffer it opened up to 0.96 ns after its pin (slow_hot), as the detector moved.
+xinv_zero zero_lv_b TRACK_ZERO VDD_LV GND sg13g2_inv_2
+xinv_zero_b zero_lv zero_lv_b VDD_LV GND sg13g2_inv_1
+xinv_one one_lv_b TRACK_ONE VDD_LV GND sg13g2_inv_2
+xinv_one_b one_lv one_lv_b VDD_LV GND sg13g2_inv_1
+xinv_share share_lv_b SHARE VDD_LV GND sg13g2_inv_1
+xinv_share_b share_lv share_lv_b VDD_LV GND sg13g2_inv_1
 
 * Load the cell outputs
 * Each drives only small gates, so its own input edge would kick it 50 to 80 mV past the rail.

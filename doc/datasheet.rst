@@ -124,7 +124,7 @@ detector's rectifiers and the drift must not reach a null.
      - compare
      - below
    * - 4 to 7
-     - +3-2-1, +6-3-2-1, -3+2+1, -6+3+2+1
+     - -3+2+1, -6+3+2+1, +3-2-1, +6-3-2-1
      - compare
      - below
    * - 8
@@ -151,24 +151,26 @@ after RST_N is released with TEST high. All logic outputs are registered.
 
    * - Event
      - Cycle
-   * - Zero sample taken (TRACK_ZERO falls)
+   * - Detector's offset storage released (DETECTOR_ZERO falls)
      - 2
-   * - Autozero ends
-     - 3
-   * - +1 code applied
+   * - Zero sample taken (TRACK_ZERO falls)
      - 4
-   * - Unit-1 sample taken, zero code applied
+   * - Autozero ends
+     - 5
+   * - +1 code applied
      - 6
+   * - Unit-1 sample taken, zero code applied
+     - 8
    * - Sharing starts
-     - 7
+     - 9
    * - Latch phase of compare step n (n = 3 to 12), one cycle long
-     - 2n + 3
+     - 2n + 5
    * - DONE rises with PASS on SO
-     - 29
+     - 31
    * - Results of steps 3 to 12 on SO, one a cycle
-     - 30 to 39
+     - 32 to 41
    * - PASS on SO, until TEST falls
-     - 40 on
+     - 42 on
 
 Each code is applied on the edge that starts the previous step's latch phase.
 The latch samples its input at that edge, and a new code needs at least 1.5 ns

@@ -113,12 +113,15 @@ Detector too weak at slow_hot, out of range at fast_cold
    fast_cold, a span of about 25 dB of chain gain between corners. It was
    replaced by a rectifier pair and replica at 25 uA a device, followed by a
    limiting differential amplifier that caps the reading at about 0.25 V.
+   That detector was later rebuilt (see "Detector noise and mismatch on
+   silicon").
 
 Detector recovery after a strong code
    The rectifiers saturated and their base current discharged the bias feeds,
    so the code after a strong one read tens of mV high. The rectifier
    collectors are clamped one VBE below VCC and the bias feeds were cut to
-   2 kohm.
+   2 kohm. The rebuilt detector clamps its rectifier the same way and feeds
+   its bases through inductors.
 
 Null steps decided "above" in the first core bench
    The hold capacitors started near 0 V and were still charging when the zero
@@ -307,7 +310,9 @@ Detector reading too weak when hot
    read 1.8 mV for unit 1. The detector is now biased from a ΔVBE cell with
    rhigh loads like the cell's own resistor, so every drop follows absolute
    temperature whatever the resistor corner, and a first gain stage of about 9
-   comes before the limiter.
+   comes before the limiter. The gain stage and the limiter were later
+   replaced by a 35 GHz preamplifier (see "Detector noise and mismatch on
+   silicon").
 
 Detector nulls high at fast_cold
    A rectifier pair with a grounded common emitter rectifies the 70 GHz
@@ -417,6 +422,221 @@ Detector mismatch (open)
    with mismatch. The self-test is shown on the nominal circuit only, as its
    rows ask. Offset storage ahead of the gain stage, or rectifiers built from
    many instances, would remove the risk.
+   The detector below stores the rectifier's offset ahead of any gain, which
+   closes this entry.
+
+Detector noise and mismatch on silicon
+   The transient benches are noiseless and nominal. A .noise run of the
+   detector alone with the tone off and a 0.1 pF load gave 2.0 uV/sqrt(Hz) at
+   its output at slow_hot (2.4 at typical), flat to about 300 MHz. Referred to
+   the first gain stage's input that is about 45 nV/sqrt(Hz), the shot noise
+   of the rectifiers at 50 uA in their 11 kohm loads, against a unit-1 signal
+   there of 0.26 mV at slow_hot, so the decisions would have been close to
+   random on silicon. The rectifier pair and its replica also differed by
+   several percent in current, tens of mV at the first stage, whose gain of
+   9 saturated the limiter. Over 8 fixed-seed samples the selftest bench
+   failed 5 at slow_hot and 5 at typical, with the zero-code output at 0.95
+   to 0.98 V against 0.65 to 0.71 V nominal.
+
+   Gain after a rectifier cannot raise its own signal-to-noise ratio, which
+   grows with the square of the 35 GHz amplitude and only with the square
+   root of its current. The detector now starts with a 35 GHz preamplifier
+   (``detector_amp``), two neutralised npn13G2 pairs on 250 pH centre-tapped
+   loads, damped with rppd and tuned at the slow corners' capacitance, with
+   1.5 mA tails from the detector's ΔVBE reference. It gives about 20 dB from
+   T3's secondary to the rectifier bases at slow_hot, draws current only
+   while TONE_ON is high, and loads T3's secondary with 30 fF in series with
+   an Nx=1 base. The rectifier pair runs at 300 uA into 1.1 kohm with no gain
+   after it, band-limited to about 150 MHz and clamped one VBE below VCC. Two
+   noise paths through the pair had dominated and were removed: the thermal
+   noise of resistor base feeds, which are now 1 nH inductors, and the noise
+   of the mirror that biases the rectifier's diodes, whose gate is now
+   filtered to 0.4 MHz. The output is a thick-oxide nmos follower whose gate
+   holds the zero level on 0.2 pF. DETECTOR_ZERO resets the gate through a
+   thick-oxide pmos to a level replica and releases it 5 ns before the zero
+   sample, so the rectifier's mismatch is stored, and 0.34 pF at the output
+   limits the follower's own noise.
+
+   An idle pair with its collectors at VCC is past the 1.6 V Vce limit, so
+   the preamplifier's centre taps are grounded while TONE_ON is low, and
+   their pmos feeds close only after the tail currents flow. A first cut
+   whose taps rose before the tails reached 1.72 V at fast_cold.
+
+   The detector bench drives the detector at 35 GHz through 250 ohm a side
+   with the recorded unit-1 and largest-null amplitudes of each corner,
+   loaded by the sampler and comparator. Its noise is the .noise of the
+   output over 0.1 MHz to 30 GHz, times 1.275 for the held samples in the
+   threshold. Figures from the schematic, one run per corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Unit-1 reading (mV)
+        - Zero-code output (V)
+        - Largest null (mV)
+        - Noise at the decision (mV rms)
+        - Margin ratio
+        - CPU (s)
+      * - typical
+        - 251.6
+        - 0.625
+        - -0.04
+        - 0.247
+        - 255
+        - 36
+      * - slow_cold
+        - 98.5
+        - 0.552
+        - -0.25
+        - 0.230
+        - 106
+        - 37
+      * - slow_hot
+        - 17.5
+        - 0.596
+        - -0.58
+        - 0.254
+        - 14.9
+        - 33
+      * - fast_cold
+        - 327.2
+        - 0.542
+        - 0.09
+        - 0.226
+        - 362
+        - 44
+      * - fast_hot
+        - 165.3
+        - 0.673
+        - -0.10
+        - 0.256
+        - 161
+        - 45
+
+   The nulls are the drift of the zero level after the release, which
+   carries a step of 15 to 23 mV of the reset switch's charge into the zero
+   sample and every reading alike. Over 20 fixed-seed samples (schematic)
+   the unit-1 reading was 13.1 to 17.6 mV at slow_hot, 226 to 272 mV at
+   typical and 305 to 347 mV at fast_cold, with the zero-code output at 0.58
+   to 0.61 V, 0.58 to 0.66 V and 0.49 to 0.60 V, and the margin ratio at
+   slow_hot was 10.2 to 15.1. Held for 4 us with the zero code, the output
+   moved 0.80 mV at slow_hot and 0.15 mV at fast_hot (scratch run of the
+   same deck, schematic).
+
+   The model bench fits the new law at every corner (schematic): the model's
+   unit-1 reading is 285 mV at typical, 129 mV at slow_cold, 22.9 mV at
+   slow_hot, 370 mV at fast_cold and 200 mV at fast_hot, with null ratios of
+   0.014 to 0.131. Its fit deck drives TONE_ON high and releases
+   DETECTOR_ZERO before the zero level, and the decks in which the detector
+   only loads T3 hold it in its mission state, without which the buffer's
+   operating point failed at fast_hot.
+
+   The selftest bench, nominal at five corners side by side (schematic),
+   gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - PASS
+        - Unit-1 reading (mV)
+        - Null ratio
+        - Largest Vce (V)
+        - Analysis time (s)
+      * - typical
+        - 1
+        - 263.1
+        - 0.084
+        - 1.423
+        - 1082
+      * - slow_cold
+        - 1
+        - 123.7
+        - 0.172
+        - 1.390
+        - 1306
+      * - slow_hot
+        - 0
+        - 20.8
+        - 0.075
+        - 1.227
+        - 1198
+      * - fast_cold
+        - 1
+        - 344.0
+        - 0.074
+        - 1.584
+        - 1705
+      * - fast_hot
+        - 1
+        - 175.9
+        - 0.018
+        - 1.408
+        - 1270
+
+   At slow_hot the fourth compare (step 6, a null) was decided "above",
+   although the detector read 1.47 mV below V0 against a threshold 5.2 mV
+   below it. A run of the same circuit with 0.05 V more headroom on the
+   preamplifier's second tap passed there with the same decision printed, so
+   the compare is marginal. The nulls at slow_hot read -1.6 to +1.5 mV,
+   which is the zero level still drifting after the release together with
+   the comparator's own kick (see "Decisions at the reading row's limit"),
+   so this entry is open. A larger reading at slow_hot, or a reset switch
+   with a dummy that halves the release step, are the next steps.
+
+   In mission mode the preamplifier is off. With it in place the sparam
+   bench gave an S21 minimum of 20.27 dB, S11 of -11.54 dB at most and mu of
+   1.087 at least at typical, and 15.08 dB, -10.76 dB and 1.13 at slow_hot,
+   and the power bench 62.87 mW at typical (schematic).
+
+Unit-1 sample taken while the detector moved
+   The droop bench read a residual of -1.08 mV at slow_cold, -0.75 mV at
+   slow_hot, -0.51 mV at typical, -0.31 mV at fast_cold and -0.10 mV at
+   fast_hot after sharing (schematic). Most of it was timing rather than
+   charge. The unit-1 switch opens on the edge that removes the +1 code, and
+   through a buffer, an inverter and its level shifter it opened 0.54 ns
+   after TRACK_ONE at typical and 0.96 ns at slow_hot, while the bench's
+   detector starts to move 0.1 ns after the pin. With the unit-1 edge moved
+   1 ns ahead of the detector's step, the same sampler read +0.05 to
+   +0.27 mV. Each hold switch's level shifter is now driven by an inv_2
+   straight from its pin, which opens the unit-1 switch 0.22 ns after the pin
+   at typical, 0.38 ns at slow_hot and 0.13 ns at fast_cold. The droop bench
+   now reads -0.15 mV at slow_cold, -0.07 mV at slow_hot, +0.17 mV at
+   typical, +0.13 mV at fast_cold and +0.28 mV at fast_hot (schematic), and
+   the droop is unchanged at 0.015 to 0.031 mV. The rest is the charge that
+   one unit switch leaves on C against three on 3C, and it no longer depends
+   on the corner's speed. In the core block bench at fast_cold the sampler's
+   worst thin-oxide device is now a control inverter at 1.334 V, against the
+   share buffer's 1.360 V before (schematic).
+
+Decisions at the reading row's limit
+   The core_mismatch bench runs the sampler, comparator and logic with the
+   stand-in at 5 mV, every null at 0.65 mV and a seeded noise of 0.1 mV rms
+   in 150 MHz at the stand-in's output, with the polarity of the top level
+   (the reading falls and the threshold takes the positive input). With the
+   changed sampler, all 400 decisions of 20 samples at slow_hot and 20 at
+   fast_hot are right, as they were with the earlier sampler (schematic).
+   The sampler's threshold error, the shared threshold against a quarter of
+   the held reading, is -0.02 to +0.20 mV at slow_hot and +0.09 to
+   +0.40 mV at fast_hot over the samples, away from the nulls.
+
+   The comparator adds a larger term of its own. When autozero ends, its
+   input switches kick the floating threshold by 0.6 to 1.0 mV (core bench,
+   nominal, schematic), while the detector side recovers through its source, and the output storage opens
+   before the preamp has passed the whole kick on. In the nominal core bench
+   with the noise off this places the decision 2.0 mV from V0 at typical and
+   2.45 mV at fast_hot instead of 1.25 mV (preamp output at the latch edge,
+   schematic). At the top level that moves the threshold away from the
+   nulls. With the stand-in's polarity reversed and the threshold on the
+   negative input, as in the block core bench, the same term lands on the
+   nulls, and the nulls are decided "above" at typical and fast_hot with
+   either sampler. The margin therefore rests on the detector's polarity.
+   Releasing the output storage later helps but does not cure it. With the
+   delay capacitor at 14 x 14 um the decision lay 1.70 mV from V0 at typical
+   and 2.0 mV at fast_hot, and the reversed core passed at typical but not at
+   fast_hot (nominal, noise off, schematic). The comparator keeps its 20 fF
+   delay.
 
 Supply current over the corners
    The chain draws 21.5 mA at slow_cold and 61.7 mA at fast_hot (36.9 and

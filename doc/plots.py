@@ -33,10 +33,10 @@ DPI = 90
 # Self-test compare steps: code and the side of the threshold a good array reads
 SELFTEST_STEPS = {
     3: ("zero", "below"),
-    4: ("+3-2-1", "below"),
-    5: ("+6-3-2-1", "below"),
-    6: ("-3+2+1", "below"),
-    7: ("-6+3+2+1", "below"),
+    4: ("-3+2+1", "below"),
+    5: ("-6+3+2+1", "below"),
+    6: ("+3-2-1", "below"),
+    7: ("+6-3-2-1", "below"),
     8: ("+3-2", "above"),
     9: ("1", "above"),
     10: ("2", "above"),

@@ -24,10 +24,10 @@ OSDI = ROOT / "build" / "model" / "oshbeam.osdi"
 SELFTEST_CODES = [
     ("zero", 0b0000, 0b0000),
     ("unit1", 0b0001, 0b0000),
-    ("null_3_2_1", 0b0111, 0b0011),
-    ("null_6_3_2_1", 0b1111, 0b0111),
     ("null_m3_2_1", 0b0111, 0b0100),
     ("null_m6_3_2_1", 0b1111, 0b1000),
+    ("null_3_2_1", 0b0111, 0b0011),
+    ("null_6_3_2_1", 0b1111, 0b0111),
     ("unit3_m2", 0b0110, 0b0011),
 ]
 SELFTEST_DWELL = 5e-9

@@ -21,6 +21,8 @@ TONE_AVAILABLE = 0.6325 / 2
 # Detector drive levels, as multiples of the unit-1 amplitude at T3's secondary
 DETECTOR_LEVELS = (0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 9.0, 12.0)
 DETECTOR_DWELL = 4e-9
+# Release of the detector's offset storage, within the zero level's dwell
+DETECTOR_RELEASE = 1e-9
 # Half the differential input swept for the input pair's static transfer
 SWEEP = 0.4
 # Array output current amplitudes for the buffer's compression, and the time at each
@@ -180,9 +182,9 @@ def code_drives(tone_on=False):
         lines.append(f"r{pin} {pin}_drive {pin} 100")
     lines.append(f"vtone_on tone_on_drive 0 dc {{{'vdd_lv' if tone_on else 0}}}")
     lines.append("rtone_on tone_on_drive tone_on 100")
-    # The sampler tracks and the comparator autozeroes, as in mission mode
+    # The sampler tracks and the comparator and detector autozero, as in mission mode
     lines.append("vidle idle_drive 0 {vdd_lv}")
-    for pin in ("track_zero", "track_one", "autozero"):
+    for pin in ("track_zero", "track_one", "autozero", "detector_zero"):
         lines.append(f"r{pin} idle_drive {pin} 100")
     lines.append("rshare share 0 100")
     lines.append("rlatch latch 0 100")
@@ -350,7 +352,9 @@ def buffer_output(folder):
         "binject_n t3_pn 0 i = -v(amplitude) * sin(6.283185307 * 35g * time)",
     ])
     stop = len(BUFFER_LEVELS) * BUFFER_DWELL
+    # The detector loads T3 as in mission mode, its preamplifier off and its storage reset
     body = ["rrf rfin 0 50", "rtone tone 0 50", "rloadp outp 0 50", "rloadn outn 0 50",
+            "vtone_on tone_on 0 0", "vdetector_zero detector_zero 0 {vdd_lv}",
             ".option method=trap", ".save v(outp) v(outn)", ".control",
             f"tran 0.5p {stop:.4g} 0 0.5p", "linearize v(outp) v(outn)",
             "wrdata buffer_tran.txt v(outp)-v(outn)", ".endc"]
@@ -425,7 +429,12 @@ def detector(folder, amplitudes):
         "xwire_det_n": ["bdrive_n det_inn VCC v = -0.5 * v(amplitude) * sin(6.283185307 * 35g * time)"],
     }, add=[f"vamplitude amplitude 0 {staircase(amplitudes, DETECTOR_DWELL)}"])
     stop = len(amplitudes) * DETECTOR_DWELL
+    # The preamplifier runs with TONE_ON high, and the offset storage is released
+    # before the zero level is read, as the self-test logic does.
     body = ["rrf rfin 0 50", "rtone tone 0 50",
+            "vtone_on tone_on 0 {vdd_lv}",
+            f"vdetector_zero detector_zero 0 pwl(0 {{vdd_lv}} {DETECTOR_RELEASE:.4g} {{vdd_lv}} "
+            f"{DETECTOR_RELEASE + 50e-12:.4g} 0)",
             ".option method=trap",
             ".save v(xdut.det)",
             ".control",

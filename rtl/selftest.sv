@@ -61,17 +61,20 @@ module selftest #(
 
     // Code table, unit bits {6, 3, 2, 1}, sign bit set for negative
     // Weak codes come first, because a strong code heats the detector's rectifiers
-    // and the drift must not reach a null.
+    // and the drift must not reach a null. The nulls run in an order in which the skew
+    // between changing lines passes through at most a net weight of 6, because a move
+    // between +6-3-2-1 and -3+2+1 glances through +12 and the preamp's recovery from it
+    // reaches the next decision.
     always_comb begin
         code_en = 4'b0000;
         code_sgn = 4'b0000;
         if (phase == RUN) begin
             case (code_step)
                 4'd2:  code_en = 4'b0001;
-                4'd4:  begin code_en = 4'b0111; code_sgn = 4'b0011; end
-                4'd5:  begin code_en = 4'b1111; code_sgn = 4'b0111; end
-                4'd6:  begin code_en = 4'b0111; code_sgn = 4'b0100; end
-                4'd7:  begin code_en = 4'b1111; code_sgn = 4'b1000; end
+                4'd4:  begin code_en = 4'b0111; code_sgn = 4'b0100; end
+                4'd5:  begin code_en = 4'b1111; code_sgn = 4'b1000; end
+                4'd6:  begin code_en = 4'b0111; code_sgn = 4'b0011; end
+                4'd7:  begin code_en = 4'b1111; code_sgn = 4'b0111; end
                 // Unit 1 is off with its sign set, so a unit 1 stuck on cancels the residue
                 4'd8:  begin code_en = 4'b0110; code_sgn = 4'b0011; end
                 4'd9:  code_en = 4'b0001;

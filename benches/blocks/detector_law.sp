@@ -1,29 +1,32 @@
 Detector law and settling
 
 vcc vcc 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
 iref_det vcc iref_det 100u
 
-* tone on the secondary, amplitude per side from vamplitude, switched off by vgate
+* tone on the secondary from 1 ns, amplitude per side from vamplitude, switched by vgate
 vamplitude amplitude 0 dc 0
-vgate gate 0 pwl(0 1 1 1)
+vgate gate 0 pwl(0 0 1n 0 1.02n 1)
 bsp sp vcc v = v(amplitude)*v(gate)*sin(2*3.14159265*35e9*time)
 bsn sn vcc v = -v(amplitude)*v(gate)*sin(2*3.14159265*35e9*time)
 rsp sp inp 250
 rsn sn inn 250
 
-xdetector inp inn out ref vcc 0 iref_det detector
+* preamplifier on, offset storage released at 0.5 ns, before the tone starts
+vtone_on tone_on 0 {vdd_lv}
+vzero detector_zero 0 pwl(0 {vdd_lv} 0.5n {vdd_lv} 0.55n 0)
+xdetector inp inn out ref vcc vdd_lv 0 iref_det tone_on detector_zero detector
 cload out 0 0.5p
 cref ref 0 0.5p
 
 .option method=trap warn=1
-.save v(inp) v(inn) v(xdetector.bp) v(xdetector.bn) v(out) v(ref) v(xdetector.rect) v(xdetector.base) v(xdetector.tail1) v(xdetector.ca) v(xdetector.cb)
-+ v(xdetector.tail2) v(xdetector.da) v(xdetector.db) i(vcc)
+.save v(inp) v(inn) v(xdetector.bp) v(xdetector.bn) v(out) v(ref) v(xdetector.rect) v(xdetector.hold)
++ v(xdetector.ampp) v(xdetector.ampn) i(vcc)
 
 .control
 * find the operating point
 op
-print v(out) v(ref) v(xdetector.rect) v(xdetector.base) v(xdetector.tail1) v(xdetector.ca) v(xdetector.cb)
-print v(xdetector.tail2) v(xdetector.da) v(xdetector.db)
+print v(out) v(ref) v(xdetector.rect) v(xdetector.hold) v(xdetector.vbref) v(xdetector.vgref)
 let supply_ua = -1e6*i(vcc) - 100
 echo "supply_ua = $&supply_ua"
 

@@ -1,6 +1,7 @@
 Detector settling over the self-test codes
 
 vcc vcc 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
 iref_det vcc iref_det 100u
 
 * tone on the secondary, amplitude per side set by the code
@@ -15,14 +16,16 @@ bsn sn vcc v = -v(amplitude)*sin(2*3.14159265*35e9*time)
 rsp sp inp 250
 rsn sn inn 250
 
-xdetector inp inn out ref vcc 0 iref_det detector
+* preamplifier on, offset storage released at 1 ns
+vtone_on tone_on 0 {vdd_lv}
+vzero detector_zero 0 pwl(0 {vdd_lv} 1n {vdd_lv} 1.05n 0)
+xdetector inp inn out ref vcc vdd_lv 0 iref_det tone_on detector_zero detector
 cload out 0 0.3p
 cref ref 0 0.3p
 
 .option method=trap warn=1
-.save v(out) v(ref) v(amplitude) v(xdetector.rect) v(xdetector.base) v(xdetector.vb) v(xdetector.bp)
-+ v(xdetector.ca) v(xdetector.cb) v(xdetector.da) v(xdetector.db) v(xdetector.tail1) v(xdetector.tail2)
-+ v(xdetector.xqp.t) v(xdetector.xqrp.t) i(vcc)
+.save v(out) v(ref) v(amplitude) v(xdetector.rect) v(xdetector.hold) v(xdetector.vbref) v(xdetector.bp)
++ v(xdetector.ampp) v(xdetector.ampn) v(xdetector.xqp.t) v(xdetector.xamp.xq2p.t) i(vcc)
 
 .control
 tran 2p 56n 0 2p
@@ -70,16 +73,15 @@ let miss = (t gt 46n) * (abs(v(out) - last_level) gt band)
 let recover_strong_ns = 1e9*max(vecmax(miss*t) - 46n, 0)
 echo "recover_strong_ns = $&recover_strong_ns"
 
-* temperature rise of the rectifier and the replica
+* temperature rise of the rectifier and the preamplifier's output pair
 let heat_rectifier = vecmax(v(xdetector.xqp.t))
-let heat_replica = vecmax(v(xdetector.xqrp.t))
-echo "heat_k = $&heat_rectifier $&heat_replica"
+let heat_amplifier = vecmax(v(xdetector.xamp.xq2p.t))
+echo "heat_k = $&heat_rectifier $&heat_amplifier"
 
 * output range, headroom and supply
 meas tran out_min_v min v(out) from=2n to=56n
 meas tran rect_max_v max v(xdetector.rect) from=2n to=56n
 meas tran rect_min_v min v(xdetector.rect) from=2n to=56n
-meas tran tail1_min_v min v(xdetector.tail1) from=2n to=56n
 meas tran supply_ua avg i(vcc) from=8n to=10n
 let supply_ua = -1e6*supply_ua - 100
 echo "supply_ua = $&supply_ua"

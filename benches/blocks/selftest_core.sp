@@ -117,8 +117,7 @@ save vlv#branch autozero cmp_a det det_src done latch share so thr track_one tra
 + xcmp.out4p xcmp.q xcmp.q_b xcmp.reset xcmp.set xcmp.side_n xcmp.side_p xcmp.tail1 xcmp.tail2
 + xcmp.tail3 xcmp.tail4 xcmp.tail_latch xcmp.xbuf_az.net1 xcmp.xbuf_az_out.net1 xcmp.xbuf_latch.net1
 + xcmp.xbuf_out.net1 xsampler.one_lv xsampler.one_lv_b xsampler.share_lv xsampler.share_lv_b
-+ xsampler.xbuf_one.net1 xsampler.xbuf_share.net1 xsampler.xbuf_zero.net1 xsampler.zero_lv
-+ xsampler.zero_lv_b
++ xsampler.zero_lv xsampler.zero_lv_b
 run
 
 * Read each decision and the decide nodes' split as the latch phase ends, steps 3 to 12
@@ -240,24 +239,18 @@ let vlv_xbuf_out_xn0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)
 let vlv_xbuf_out_xn1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), ground) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), ground)))
 let vlv_xbuf_out_xp1 = vecmax(window * (max(max(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv)) - min(min(v(cmp_a), v(xcmp.xbuf_out.net1)), v(vdd_lv))))
 let vlv_xbuf_out_xp0 = vecmax(window * (max(max(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv)) - min(min(v(xcmp.xbuf_out.net1), v(xcmp.q)), v(vdd_lv))))
-let vlv_sampler_xbuf_zero_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_zero.net1), v(track_zero)), ground) - min(min(v(xsampler.xbuf_zero.net1), v(track_zero)), ground)))
-let vlv_sampler_xbuf_zero_xn1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), ground)))
-let vlv_sampler_xbuf_zero_xp1 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv)) - min(min(v(xsampler.zero_lv), v(xsampler.xbuf_zero.net1)), v(vdd_lv))))
-let vlv_sampler_xbuf_zero_xp0 = vecmax(window * (max(max(v(xsampler.xbuf_zero.net1), v(track_zero)), v(vdd_lv)) - min(min(v(xsampler.xbuf_zero.net1), v(track_zero)), v(vdd_lv))))
-let vlv_sampler_xinv_zero_xn0 = vecmax(window * (max(max(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), ground) - min(min(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), ground)))
-let vlv_sampler_xinv_zero_xp0 = vecmax(window * (max(max(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), v(vdd_lv)) - min(min(v(xsampler.zero_lv_b), v(xsampler.zero_lv)), v(vdd_lv))))
-let vlv_sampler_xbuf_one_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_one.net1), v(track_one)), ground) - min(min(v(xsampler.xbuf_one.net1), v(track_one)), ground)))
-let vlv_sampler_xbuf_one_xn1 = vecmax(window * (max(max(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), ground) - min(min(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), ground)))
-let vlv_sampler_xbuf_one_xp1 = vecmax(window * (max(max(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), v(vdd_lv)) - min(min(v(xsampler.one_lv), v(xsampler.xbuf_one.net1)), v(vdd_lv))))
-let vlv_sampler_xbuf_one_xp0 = vecmax(window * (max(max(v(xsampler.xbuf_one.net1), v(track_one)), v(vdd_lv)) - min(min(v(xsampler.xbuf_one.net1), v(track_one)), v(vdd_lv))))
-let vlv_sampler_xinv_one_xn0 = vecmax(window * (max(max(v(xsampler.one_lv_b), v(xsampler.one_lv)), ground) - min(min(v(xsampler.one_lv_b), v(xsampler.one_lv)), ground)))
-let vlv_sampler_xinv_one_xp0 = vecmax(window * (max(max(v(xsampler.one_lv_b), v(xsampler.one_lv)), v(vdd_lv)) - min(min(v(xsampler.one_lv_b), v(xsampler.one_lv)), v(vdd_lv))))
-let vlv_sampler_xbuf_share_xn0 = vecmax(window * (max(max(v(xsampler.xbuf_share.net1), v(share)), ground) - min(min(v(xsampler.xbuf_share.net1), v(share)), ground)))
-let vlv_sampler_xbuf_share_xn1 = vecmax(window * (max(max(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), ground) - min(min(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), ground)))
-let vlv_sampler_xbuf_share_xp1 = vecmax(window * (max(max(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), v(vdd_lv)) - min(min(v(xsampler.share_lv), v(xsampler.xbuf_share.net1)), v(vdd_lv))))
-let vlv_sampler_xbuf_share_xp0 = vecmax(window * (max(max(v(xsampler.xbuf_share.net1), v(share)), v(vdd_lv)) - min(min(v(xsampler.xbuf_share.net1), v(share)), v(vdd_lv))))
-let vlv_sampler_xinv_share_xn0 = vecmax(window * (max(max(v(xsampler.share_lv_b), v(xsampler.share_lv)), ground) - min(min(v(xsampler.share_lv_b), v(xsampler.share_lv)), ground)))
-let vlv_sampler_xinv_share_xp0 = vecmax(window * (max(max(v(xsampler.share_lv_b), v(xsampler.share_lv)), v(vdd_lv)) - min(min(v(xsampler.share_lv_b), v(xsampler.share_lv)), v(vdd_lv))))
+let vlv_sampler_xinv_zero_xn0 = vecmax(window * (max(max(v(xsampler.zero_lv_b), v(track_zero)), ground) - min(min(v(xsampler.zero_lv_b), v(track_zero)), ground)))
+let vlv_sampler_xinv_zero_b_xn0 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.zero_lv_b)), ground) - min(min(v(xsampler.zero_lv), v(xsampler.zero_lv_b)), ground)))
+let vlv_sampler_xinv_zero_xp0 = vecmax(window * (max(max(v(xsampler.zero_lv_b), v(track_zero)), v(vdd_lv)) - min(min(v(xsampler.zero_lv_b), v(track_zero)), v(vdd_lv))))
+let vlv_sampler_xinv_zero_b_xp0 = vecmax(window * (max(max(v(xsampler.zero_lv), v(xsampler.zero_lv_b)), v(vdd_lv)) - min(min(v(xsampler.zero_lv), v(xsampler.zero_lv_b)), v(vdd_lv))))
+let vlv_sampler_xinv_one_xn0 = vecmax(window * (max(max(v(xsampler.one_lv_b), v(track_one)), ground) - min(min(v(xsampler.one_lv_b), v(track_one)), ground)))
+let vlv_sampler_xinv_one_b_xn0 = vecmax(window * (max(max(v(xsampler.one_lv), v(xsampler.one_lv_b)), ground) - min(min(v(xsampler.one_lv), v(xsampler.one_lv_b)), ground)))
+let vlv_sampler_xinv_one_xp0 = vecmax(window * (max(max(v(xsampler.one_lv_b), v(track_one)), v(vdd_lv)) - min(min(v(xsampler.one_lv_b), v(track_one)), v(vdd_lv))))
+let vlv_sampler_xinv_one_b_xp0 = vecmax(window * (max(max(v(xsampler.one_lv), v(xsampler.one_lv_b)), v(vdd_lv)) - min(min(v(xsampler.one_lv), v(xsampler.one_lv_b)), v(vdd_lv))))
+let vlv_sampler_xinv_share_xn0 = vecmax(window * (max(max(v(xsampler.share_lv_b), v(share)), ground) - min(min(v(xsampler.share_lv_b), v(share)), ground)))
+let vlv_sampler_xinv_share_b_xn0 = vecmax(window * (max(max(v(xsampler.share_lv), v(xsampler.share_lv_b)), ground) - min(min(v(xsampler.share_lv), v(xsampler.share_lv_b)), ground)))
+let vlv_sampler_xinv_share_xp0 = vecmax(window * (max(max(v(xsampler.share_lv_b), v(share)), v(vdd_lv)) - min(min(v(xsampler.share_lv_b), v(share)), v(vdd_lv))))
+let vlv_sampler_xinv_share_b_xp0 = vecmax(window * (max(max(v(xsampler.share_lv), v(xsampler.share_lv_b)), v(vdd_lv)) - min(min(v(xsampler.share_lv), v(xsampler.share_lv_b)), v(vdd_lv))))
 
 * Report every device and the worst one
 let vlv_max = 0
@@ -269,12 +262,10 @@ foreach device xbuf_az_xn0 xbuf_az_xn1 xbuf_az_xp1 xbuf_az_xp0 xbuf_latch_xn0 xb
 + xp_in3p xp_in3n xn_clamp3p xn_clamp3n xn_az3p xn_az3n xp_tail4 xp_in4p xp_in4n xn_clamp4p
 + xn_clamp4n xn_az4p xn_az4n xp_clock xp_inp xp_inn xp_crossp xp_crossn xn_crossp xn_crossn
 + xn_reset1 xn_reset2 xn_equal xn_reset3 xn_reset4 xinv_q_xn0 xinv_q_xp0 xinv_q_b_xn0 xinv_q_b_xp0
-+ xn_set xn_reset xn_clear xbuf_out_xn0 xbuf_out_xn1 xbuf_out_xp1 xbuf_out_xp0 sampler_xbuf_zero_xn0
-+ sampler_xbuf_zero_xn1 sampler_xbuf_zero_xp1 sampler_xbuf_zero_xp0 sampler_xinv_zero_xn0
-+ sampler_xinv_zero_xp0 sampler_xbuf_one_xn0 sampler_xbuf_one_xn1 sampler_xbuf_one_xp1
-+ sampler_xbuf_one_xp0 sampler_xinv_one_xn0 sampler_xinv_one_xp0 sampler_xbuf_share_xn0
-+ sampler_xbuf_share_xn1 sampler_xbuf_share_xp1 sampler_xbuf_share_xp0 sampler_xinv_share_xn0
-+ sampler_xinv_share_xp0
++ xn_set xn_reset xn_clear xbuf_out_xn0 xbuf_out_xn1 xbuf_out_xp1 xbuf_out_xp0 sampler_xinv_zero_xn0
++ sampler_xinv_zero_b_xn0 sampler_xinv_zero_xp0 sampler_xinv_zero_b_xp0 sampler_xinv_one_xn0
++ sampler_xinv_one_b_xn0 sampler_xinv_one_xp0 sampler_xinv_one_b_xp0 sampler_xinv_share_xn0
++ sampler_xinv_share_b_xn0 sampler_xinv_share_xp0 sampler_xinv_share_b_xp0
   let stress = vlv_$device
   echo "vlv $device: $&stress"
   if stress gt vlv_max
