@@ -8,9 +8,9 @@
 
 * Detector output noise from the detector bench's .noise
 * The density is the largest at 10 MHz over the five corners (17.3 nV/sqrt(Hz) at slow_cold),
-* and the band makes 0.22 mV rms, above every corner's whole-band output noise (0.18 to 0.20 mV).
+* and the band makes 0.27 mV rms, above every corner's whole-band output noise (0.26 mV at most).
 * The held V0 and V1 carry their own draws, as on silicon.
-.param noise_band=160e6
+.param noise_band=250e6
 .param noise_density=17.3n
 
 * Supplies

@@ -8,5 +8,5 @@ Self-test core at the reading limit with detector noise
 
 .include $ROOT/benches/core_mismatch.inc
 
-.tran 10p 87n 0 10p
+.tran 10p 94.5n 0 10p
 .end

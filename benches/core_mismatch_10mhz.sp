@@ -10,5 +10,5 @@ Self-test core at the reading limit with detector noise, 10 MHz clock
 .include $ROOT/benches/core_mismatch.inc
 
 * The noise draws set the largest step
-.tran 10p 3200n 0 0.2n
+.tran 10p 3700n 0 0.2n
 .end

@@ -249,7 +249,7 @@ def write_deck(case, parameters, folder, period, vdd_lv, osdi):
     release = first_edge + edges * period + period / 4
 
     # Stop after DONE, 29 cycles after reset, the ten results and PASS again, with cycles to spare
-    stop = release + 46 * period
+    stop = release + 49 * period
 
     # The parameter list must be parted from the model type by a space, because
     # ngspice drops it without a word for an OSDI model otherwise.

@@ -73,8 +73,8 @@ rtone_src tone_src tone 50
 * about 20% of the run, mostly rejected timepoints.
 .option method=trap interp warn=1 reltol=2e-3
 .save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
-* DONE rises at 86.3 ns, and every simulated ns costs about 20 s of CPU
-.tran 2p 87n 0 2p
+* DONE rises at 93.8 ns, and every simulated ns costs about 20 s of CPU
+.tran 2p 94.5n 0 2p
 
 .control
 run
@@ -119,7 +119,7 @@ meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
 let read_time = done_time + 0.3e-9
 meas tran so_done find v(so) at=$&read_time
-meas tran done_end find v(done) at=86.9n
+meas tran done_end find v(done) at=94.4n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"

@@ -6,11 +6,12 @@ module selftest_tb;
     localparam int DWELL = 2;
     localparam int SETUP_DWELL = 3;
     localparam int SETTLE = 2;
+    localparam int NULL_DWELL = 3;
     localparam real PERIOD = 2.5;
     localparam real V0 = 0.5;
     localparam real UNIT_READING = 0.010;
     // IDLE, the detector's settling, twelve steps, and the cycle in which the last decision lands
-    localparam int DONE_CYCLES = 1 + SETTLE + 2 * SETUP_DWELL + 10 * DWELL + 2;
+    localparam int DONE_CYCLES = 1 + SETTLE + 2 * SETUP_DWELL + 3 * NULL_DWELL + 7 * DWELL + 2;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -34,7 +35,7 @@ module selftest_tb;
     logic [16:0] outputs;
     realtime detector_release, zero_sample;
 
-    selftest #(.DWELL(DWELL), .SETUP_DWELL(SETUP_DWELL), .SETTLE(SETTLE)) dut (.*);
+    selftest #(.DWELL(DWELL), .SETUP_DWELL(SETUP_DWELL), .NULL_DWELL(NULL_DWELL), .SETTLE(SETTLE)) dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 

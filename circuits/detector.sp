@@ -44,8 +44,10 @@ xrrect VCC RECT GND rhigh w=3.6u l=3.2u
 * code after it would read high while the stored charge and heat leave.
 xqclamp VCC VCC RECT GND npn13G2 Nx=1
 
-* Band limit, about 150 MHz
-xcrect RECT GND cap_cmim w=28u l=28u
+* Band limit, about 600 MHz
+* A wider band lets the rectifier recover from the glance of a strong code within a null
+* step, and the output capacitor below still limits the noise at the decision.
+xcrect RECT GND cap_cmim w=14u l=14u
 
 * Buffer DETECTOR_ZERO
 xbuf_zero zero_lv DETECTOR_ZERO VDD_LV GND sg13g2_buf_1

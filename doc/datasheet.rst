@@ -97,8 +97,8 @@ Self-test
 ---------
 
 With TEST high the logic takes the weight and closes the tone switch, and the
-sequence below runs with every compare held for two clock cycles, and steps 1
-and 3 held for three. The detector
+sequence below runs with every compare held for two clock cycles, and steps 1,
+3, 5, 6 and 7 held for three. The detector
 reading of a code is the zero-code output less its output, and the threshold
 is the zero reading plus a quarter of the held unit-1 reading. The weak codes
 are compared first and the strong codes last, because a strong code heats the
@@ -163,14 +163,20 @@ after RST_N is released with TEST high. All logic outputs are registered.
      - 8
    * - Sharing starts
      - 9
-   * - Latch phase of compare step n (n = 3 to 12), one cycle long
-     - 2n + 5
+   * - Latch phase of step 3, one cycle long
+     - 11
+   * - Latch phase of step 4
+     - 13
+   * - Latch phase of null step n (n = 5 to 7)
+     - 3n + 1
+   * - Latch phase of compare step n (n = 8 to 12)
+     - 2n + 8
    * - DONE rises with PASS on SO
-     - 31
+     - 34
    * - Results of steps 3 to 12 on SO, one a cycle
-     - 32 to 41
+     - 35 to 44
    * - PASS on SO, until TEST falls
-     - 42 on
+     - 45 on
 
 Each code is applied on the edge that starts the previous step's latch phase.
 The latch samples its input at that edge, and a new code needs at least 1.5 ns
@@ -180,6 +186,16 @@ slowest clock of a low-frequency tester, to 400 MHz, the clock of the
 self-test bench. At 10 MHz the threshold is held for about 4 us, which the
 sampler's thick-oxide switches hold within 0.25 mV at 125 C (the droop
 bench).
+
+The detector stores its own offset before the zero sample. DETECTOR_ZERO
+resets the gate of the detector's output follower to a level replica while
+the zero code is applied, and releases it two cycles before TRACK_ZERO falls,
+so V0 and every reading carry the same release step. The steering lines of a
+changing code move at slightly different times, so the detector briefly sees
+other net weights. The nulls therefore run in an order in which no change
+passes through a net weight above 6, and the three nulls that follow a change
+of unit 6 are held for three cycles, which gives the detector 7.5 ns at
+400 MHz to recover before their latch.
 
 Performance
 -----------

@@ -575,20 +575,34 @@ Detector noise and mismatch on silicon
         - 1.408
         - 1270
 
-   At slow_hot the fourth compare (step 6, a null) was decided "above",
-   although the detector read 1.47 mV below V0 against a threshold 5.2 mV
-   below it. A run of the same circuit with 0.05 V more headroom on the
-   preamplifier's second tap passed there with the same decision printed, so
-   the compare is marginal. The nulls at slow_hot read -1.6 to +1.5 mV,
-   which is the zero level still drifting after the release together with
-   the comparator's own kick (see "Decisions at the reading row's limit"),
-   so this entry is open. A larger reading at slow_hot, or a reset switch
-   with a dummy that halves the release step, are the next steps.
-
    In mission mode the preamplifier is off. With it in place the sparam
    bench gave an S21 minimum of 20.27 dB, S11 of -11.54 dB at most and mu of
    1.087 at least at typical, and 15.08 dB, -10.76 dB and 1.13 at slow_hot,
    and the power bench 62.87 mW at typical (schematic).
+
+Null decided "above" after a change of unit 6
+   In the self-test bench at five corners on the rebuilt detector
+   (schematic), the fourth compare, a null that follows a change of unit 6,
+   was decided "above" at slow_hot, although the detector read 1.47 mV
+   below V0 against a threshold 5.2 mV below it. With the nulls reordered so
+   that no code change passes through a net weight above 6 (the CI run of
+   8f2ce3d, stopped after its self-test corners), the null after a change of
+   unit 6 read 4.4 mV at slow_hot and 30.8 mV at slow_cold, and both corners
+   failed. The steering lines of a changing code move at different times,
+   so for a nanosecond or so the detector sees a net weight of up to 6, 36
+   times the unit-1 power, which drives the rectifier to its clamp. A
+   scratch run of the detector bench with six times the unit-1 amplitude for
+   1 ns showed the output 36.6 mV from its zero level 3 ns later at
+   slow_hot and 131.9 mV at slow_cold, where the rectifier's 150 MHz band
+   limit and the clamped devices recovered with a time constant of about
+   2 ns. The rectifier's band-limit capacitor is now a quarter of its area,
+   which brings the same residue to 7.9 mV at slow_hot and 29.1 mV at
+   slow_cold after 3 ns, and 1.5 and 4.4 mV after 6 ns, while the
+   detector's margin over its noise at slow_hot falls from 14.9 to 12.0
+   (detector bench, schematic). The three nulls that follow a change of
+   unit 6 (steps 5 to 7) now take three clock cycles each, so their codes
+   settle for 7.5 ns before the latch, and DONE rises at 93.8 ns. The nulls keep the order -3+2+1, -6+3+2+1, +3-2-1,
+   +6-3-2-1, in which no change passes through a net weight of 12.
 
 Unit-1 sample taken while the detector moved
    The droop bench read a residual of -1.08 mV at slow_cold, -0.75 mV at

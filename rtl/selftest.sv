@@ -4,6 +4,7 @@
 module selftest #(
     parameter int DWELL = 2,          // cycles a step, at least 2
     parameter int SETUP_DWELL = 3,    // cycles of steps 1 and 3, at least 3
+    parameter int NULL_DWELL = 3,     // cycles of the nulls that follow a change of unit 6, steps 5 to 7
     parameter int SETTLE = 2          // cycles from the detector's release to the zero sample, at least 1
 ) (
     input  logic       clk,
@@ -28,7 +29,8 @@ module selftest #(
     localparam int STEPS = 12;
     localparam int FIRST_COMPARE = 3;
     localparam int RESULTS = STEPS - FIRST_COMPARE + 1;
-    localparam int LONGEST = SETTLE > SETUP_DWELL ? SETTLE : SETUP_DWELL;
+    localparam int SLOWER = SETUP_DWELL > NULL_DWELL ? SETUP_DWELL : NULL_DWELL;
+    localparam int LONGEST = SETTLE > SLOWER ? SETTLE : SLOWER;
     localparam int COUNT_BITS = $clog2(LONGEST > DWELL ? LONGEST : DWELL);
 
     typedef enum logic [2:0] {IDLE, SETTLE_DETECTOR, RUN, LAND, FINISHED} phase_t;
@@ -50,9 +52,17 @@ module selftest #(
     logic expect_q, so_q, done_q;
 
     // Step 1 holds the zero code while autozero ends, and step 3 gives the shared threshold
-    // two cycles to settle, so both run longer than the compares.
-    assign last_cycle = (count == ((step == 4'd1 || step == 4'd3) ? COUNT_BITS'(SETUP_DWELL - 1)
-                                                                    : COUNT_BITS'(DWELL - 1)));
+    // two cycles to settle, so both run longer than the compares. The skew of a change of
+    // unit 6 briefly passes the detector a net weight of 6, so the nulls that follow one get
+    // a longer step for the detector to recover before their latch.
+    always_comb begin
+        if (step == 4'd1 || step == 4'd3)
+            last_cycle = (count == COUNT_BITS'(SETUP_DWELL - 1));
+        else if (step >= 4'd5 && step <= 4'd7)
+            last_cycle = (count == COUNT_BITS'(NULL_DWELL - 1));
+        else
+            last_cycle = (count == COUNT_BITS'(DWELL - 1));
+    end
 
     // Apply each code one cycle ahead, on the edge that starts the previous step's latch phase
     // The latch samples at that edge, while a code takes at least 1.5 ns through the steering
@@ -62,9 +72,8 @@ module selftest #(
     // Code table, unit bits {6, 3, 2, 1}, sign bit set for negative
     // Weak codes come first, because a strong code heats the detector's rectifiers
     // and the drift must not reach a null. The nulls run in an order in which the skew
-    // between changing lines passes through at most a net weight of 6, because a move
-    // between +6-3-2-1 and -3+2+1 glances through +12 and the preamp's recovery from it
-    // reaches the next decision.
+    // between changing lines passes through at most a net weight of 6, where a move
+    // between +6-3-2-1 and -3+2+1 would glance through +12.
     always_comb begin
         code_en = 4'b0000;
         code_sgn = 4'b0000;

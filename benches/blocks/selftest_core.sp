@@ -105,7 +105,7 @@ xcmp det thr autozero latch cmp_a vdd_lv 0 iref_cmp strongarm
 * It adds at most 1 pA to the hold leakage
 .option rshunt=1e12
 .option method=gear reltol=1e-4
-.tran 10p 87n 0 10p
+.tran 10p 94.5n 0 10p
 
 .control
 let v0 = 0.5
@@ -157,13 +157,13 @@ meas tran done_time when v(done)=0.6 rise=1
 let done_ns = done_time * 1e9
 let read_time = done_time + 0.3e-9
 meas tran so_done find v(so) at=$&read_time
-meas tran done_end find v(done) at=86.9n
+meas tran done_end find v(done) at=94.4n
 let pass = (so_done gt 0.6) * (done_end gt 0.6)
 echo "done_ns = $&done_ns"
 echo "pass = $&pass"
 
 * Average the VDD_LV current of the sampler and comparator after reset
-meas tran lv_current avg i(vlv) from=12n to=86n
+meas tran lv_current avg i(vlv) from=12n to=93n
 let lv_current_ua = -lv_current * 1e6
 echo "lv_current_ua = $&lv_current_ua"
 

@@ -44,6 +44,14 @@ misses included.
        every single-unit fault at 400 MHz, and the nominal circuit and a
        crossed unit 1 at 10 MHz, the slowest clock.
 
+   * - core.md, core.log
+     - ``make core-records``
+     - The sampler, comparator and logic at 10 MHz with the detector stand-in
+       at the reading row's limit, the largest null and a seeded noise
+       (``benches/core_mismatch_10mhz.sp``), 20
+       fixed-seed mismatch samples at slow_hot and fast_hot. The log lists
+       every decision of every sample.
+
 The crossings were run on the circuits and benches of the CI run named in the
 README, every block as a schematic. Every block worked at every crossing and
 the RF rows were met there. The comparator's smallest decide split at the end
@@ -63,3 +71,16 @@ The kit inverter bench shows how far a switching cell's output passes its
 rail for a given input edge, which the pending thin-oxide row rests on: at
 fast_cold 16.7 mV with a 50 ps edge, 9.1 mV with 200 ps, 2.6 mV with 1 ns and
 0.6 mV with 4 ns.
+
+The core records were run on the sampler whose hold switches are driven
+straight from inverters (see the design notes), before the nulls were
+reordered and lengthened to three cycles, with a seeded noise of 0.1 mV rms in
+150 MHz at the stand-in's output. The deck now carries the detector's own
+noise (0.27 mV rms in 250 MHz) and the longer sequence, and the target has not
+been run again on it. Every one of the 400 decisions at 10 MHz was right. The
+sampler's threshold lay 0.07 to 0.24 mV (slow_hot) and 0.12 to 0.35 mV
+(fast_hot) beyond a quarter of the held reading, away from the nulls, after the
+3.2 us sequence, against -0.02 to 0.20 and 0.09 to 0.40 mV at 400 MHz. The
+comparator's coupled gates and the held threshold therefore held over a
+10 MHz sequence at 125 C for a 5 mV reading on every sample. One run took 2.5
+to 3.5 minutes with three runs side by side.
