@@ -201,7 +201,7 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` in ``.ci/run`` on a clean clone of commit 34948b6. The chain is
+``signoff run`` in ``.ci/run`` on a clean clone of commit {commit}. The chain is
 simulated with the extracted VGA array, and the hold droop on the sampler's
 schematic alone.
 
@@ -307,17 +307,17 @@ schematic alone.
      - 0.015
      - 0.016
 
-Supply power at typical is 62.4 mW against 70 mW (power bench, same run). Over
+Supply power at typical is {power} mW against 70 mW (power bench, same run). Over
 20 fixed-seed mismatch samples at typical the gain step error is at most
-0.57 dB for w = 2 to 12 and 0.65 dB for w = 1. IP1dB at typical is -25.8 dBm
+{steps_mm} dB for w = 2 to 12 and {steps_w1_mm} dB for w = 1. IP1dB at typical is {ip1db} dBm
 (stretch limit -30 dBm).
 
 Every stage's current is proportional to absolute temperature from its
 reference, which holds gm and the noise figure when hot. The rhigh resistors of
 the ΔVBE cells add their process spread, so the supply power spans the corners
 as below (power bench at every corner by ``signoff sim`` on commit f3d9df1,
-with the extracted array; its chain and bias equal those of the CI run, and
-the specification sets the limit at typical only).
+with the extracted array and the earlier detector, which drew about 0.5 mW
+less at typical; the specification sets the limit at typical only).
 
 .. list-table::
    :header-rows: 1
@@ -472,16 +472,15 @@ The self-test passes at every corner, VDD_LV 1.08 V at the slow corners
 included. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
 itself. A kit cell switching on that rail overshoots it on every edge, by
 0.6 mV even with a 4 ns input edge in the kit inverter bench, so the largest
-sg13_lv terminal voltage is over its limit there and the row is pending. It
-can be met only with the thin-oxide circuits on an internal rail below
-1.32 V.
+sg13_lv terminal voltage is over its limit there. Three attempts to meet it
+are recorded in ``doc/records/thin_oxide``, and the row is recorded as out of
+reach with its best figure. It can be met only with the thin-oxide circuits on
+an internal rail below 1.32 V, a change of the supply plan.
 
-The comparator's offset after autozero has a sigma of 0.19 mV over 20
+The comparator's offset after autozero has a sigma of {offset_sigma} mV over 20
 fixed-seed mismatch samples at typical (offset bench, same run), against
 0.25 mV, which is a twentieth of the smallest unit-1 reading allowed. The
-self-test is shown on the nominal circuit. The detector's rectifier and replica
-are single npn13G2 instances, whose 10% area mismatch is not covered by any
-run.
+detector's noise and mismatch are covered in "Self-test on silicon" below.
 
 .. image:: plots/selftest.png
 
@@ -647,7 +646,7 @@ Self-test logic
 ---------------
 
 ``rtl/selftest.sv`` is checked four ways. The numbers are from the CI run of
-34948b6.
+{commit}.
 
 .. list-table::
    :header-rows: 1
@@ -683,23 +682,24 @@ Self-test logic
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - slow (1.08 V, 125 C)
-     - 0.171
-     - 0.108
+     - {setup_slow}
+     - {hold_slow}
    * - fast (1.32 V, -40 C)
-     - 0.594
-     - 0.127
+     - {setup_fast}
+     - {hold_fast}
 
 The logic bench checks PASS on SO as DONE rises for every case, and each
 result bit whose decision the fault makes clear. A fault must read FAIL.
 
 The same bench around the model fitted at every corner is a record (``make
-logic-records`` on commit dd5d5c3, extracted array in the fits). At 400 MHz
+logic-records`` on commit dd5d5c3, with the earlier detector, the earlier
+sequence and the extracted array in the fits). At 400 MHz
 every corner gives 0 failures in 28 cases. At 10 MHz, the bottom of CLK's
 range, the nominal circuit passes and a crossed unit 1 fails at every corner,
 with DONE at 2951 ns and the model's unit-1 reading from 14.5 mV (slow_hot) to
 213.8 mV (fast_cold). A 10 MHz case takes 5.5 to 7 minutes, so the other
-faults run at 400 MHz only. The transistor comparator's hold over a 10 MHz
-sequence is not shown by any run.
+faults run at 400 MHz only. The transistor sampler and comparator hold over a
+10 MHz sequence in the core records (see "Self-test on silicon").
 
 VGA array layout
 ----------------
@@ -756,65 +756,19 @@ Verification run times
 ----------------------
 
 The self-test bench sets the length of CI. The table gives ngspice's analysis
-time of that bench at each corner in the CI run of 34948b6. ngspice counts the
-time by the clock. In that run the logic bench ran three simulations at once
-and the flow used two cores, so up to eleven processes shared the eight cores
-and each self-test run had less than a core of its own. Sign-off gives each
-bench one core, so the logic bench now runs its cases one at a time there and
-the flow uses one core.
+time of that bench at each corner in the CI run of {commit}. ngspice counts the
+time by the clock, and sign-off gives each bench one core.
 
-.. list-table::
-   :header-rows: 1
+{selftest_times}
 
-   * - Corner
-     - Analysis time (minutes)
-     - Seconds per simulated ns
-   * - typical
-     - 20.2
-     - 14.8
-   * - slow_cold
-     - 25.6
-     - 18.7
-   * - slow_hot
-     - 25.0
-     - 18.3
-   * - fast_cold
-     - 32.3
-     - 23.6
-   * - fast_hot
-     - 25.1
-     - 18.4
-
-The bench simulates 82 ns and allows itself 40 minutes a corner. Every time
-step evaluates 155 npn13G2, about 300 PSP devices, the kit's resistor models
+The bench simulates 94.5 ns and allows itself 40 minutes a corner. Every time
+step evaluates 146 npn13G2, about 300 PSP devices, the kit's resistor models
 and the extracted array's wiring at a step of 2 ps or less.
 
 The other benches took the wall times below in the same run, each on a
 shared machine (from the times of its run folder).
 
-.. list-table::
-   :header-rows: 1
+{bench_times}
 
-   * - Bench
-     - Wall time a corner
-   * - sparam
-     - 15 to 22 s
-   * - noise
-     - 25 to 34 s
-   * - steps
-     - 73 to 136 s
-   * - receive
-     - 188 to 192 s
-   * - compression (typical)
-     - 400 s
-   * - model (fit and comparison)
-     - 138 to 297 s
-   * - logic (fit and 28 cases, 3 at a time)
-     - 196 s
-   * - flow (synthesis to routing, and timing)
-     - 276 s
-   * - reset, rtlcheck
-     - 1 s or less
-
-The specification benches of the oshbeam sign-off took 36.6 minutes in all,
-the three planted faults 9.5 minutes, and the whole ``.ci/run`` 47 minutes.
+The oshbeam sign-off took {oshbeam_minutes} minutes in all, its planted faults included,
+and the whole ``.ci/run`` {ci_minutes} minutes.

@@ -447,7 +447,8 @@ Detector noise and mismatch on silicon
    T3's secondary to the rectifier bases at slow_hot, draws current only
    while TONE_ON is high, and loads T3's secondary with 30 fF in series with
    an Nx=1 base. The rectifier pair runs at 300 uA into 1.1 kohm with no gain
-   after it, band-limited to about 150 MHz and clamped one VBE below VCC. Two
+   after it, band-limited to about 150 MHz (later widened, see "Null decided
+   "above" after a change of unit 6") and clamped one VBE below VCC. Two
    noise paths through the pair had dominated and were removed: the thermal
    noise of resistor base feeds, which are now 1 nH inductors, and the noise
    of the mirror that biases the rectifier's diodes, whose gate is now
@@ -633,7 +634,11 @@ Decisions at the reading row's limit
    fast_hot are right, as they were with the earlier sampler (schematic).
    The sampler's threshold error, the shared threshold against a quarter of
    the held reading, is -0.02 to +0.20 mV at slow_hot and +0.09 to
-   +0.40 mV at fast_hot over the samples, away from the nulls.
+   +0.40 mV at fast_hot over the samples, away from the nulls. With the
+   detector's own .noise in place of the 0.1 mV (17.3 nV/sqrt(Hz) in
+   250 MHz, 0.22 to 0.29 mV rms over a sample) and the three-cycle nulls,
+   all 40 samples still decide every code right (signoff sim of the
+   core_mismatch row, schematic).
 
    The comparator adds a larger term of its own. When autozero ends, its
    input switches kick the floating threshold by 0.6 to 1.0 mV (core bench,

@@ -41,8 +41,8 @@ in ``signoff/pending``.
      - high
      - The bench fails unless DONE rises before its end. The sequence has
        since grown by one code (case 11), moved to 400 MHz (case 13) and
-       gained two cycles for the detector's release (case 19), and the bench
-       now stops at 87 ns.
+       gained two cycles for the detector's release (case 19) and a third
+       cycle on three nulls, and the bench now stops at 94.5 ns.
      - ``selftest`` prints ``done_ns`` and fails without DONE.
    * - 4
      - With constant bench references gm falls by 300/398 at 125 C. With fT
@@ -159,8 +159,8 @@ by hand on the first landing's circuits. Its findings follow.
      - fast_cold ran at 18.2 s per simulated ns, so 100 ns would take
        30.3 minutes with nothing left for the extracted array.
      - medium
-     - The compares take two cycles of 400 MHz, so the bench stops at 82 ns
-       (87 ns since case 19), and it allows itself 40 minutes. KLU was tried and dropped, because its
+     - The compares take two cycles of 400 MHz, so the bench stopped at
+       82 ns (94.5 ns since case 19), and it allows itself 40 minutes. KLU was tried and dropped, because its
        operating point fails at slow_hot.
      - The analysis time of ``selftest`` at each corner, which the CI log
        lists, in the datasheet's run-time table (15.2 to 24.4 minutes in the

@@ -25,11 +25,12 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 ## Results
 
 The figures below come from the `signoff run` in `.ci/run` on a clean clone of
-commit 34948b6, at maximum magnitude. Every bench of the whole chain
+commit {commit}, at maximum magnitude. Every bench of the whole chain
 (S-parameters, noise, steps, receive, power and the self-test) simulates the
 VGA unit array from its extracted layout and the other blocks as schematics
 with estimated wire loads. The hold droop and the comparator's offset are
-simulated on the schematics of the sampler and the comparator alone, and the
+simulated on the schematics of the sampler and the comparator alone, the
+detector's margin on the detector's schematic alone, and the
 array's own step error on the extracted array alone
 (`signoff run signoff/vga_array.toml`, which passes DRC, LVS and extraction).
 The datasheet (doc/datasheet.rst) gives more figures and the curves.
@@ -50,22 +51,32 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 | Unit-1 detector reading (mV) | at least 5 | 145.0 | 75.8 | 12.9 | 211.6 | 133.2 |
 | Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.415 | 1.407 | 1.345 | 1.530 | 1.356 |
 | Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.396 | 1.377 |
+| Detector margin over its noise at the decision | at least 6 | - | - | - | - | - |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
 | Model gain against transistors, 35 GHz, 24 weights, largest gap (dB) | at most 0.5 | 0.019 | 0.020 | 0.052 | 0.009 | 0.021 |
 | Unit-1 reading of the fitted model (mV) | at least 5 | 172.3 | 78.0 | 16.1 | 213.8 | 140.7 |
 | Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0005 | 0.0090 | 0.0025 | 0.0003 | 0.0002 |
 
-The three model rows come from `signoff sim` of the model bench at every
-corner on commit dd5d5c3, which added the front end's compression to the
-model; the gain gaps are those of the CI run.
-
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
-passes at every corner, and DONE rises at 81.3 ns. At the fast corners VDD_LV
-is 1.32 V, the thin-oxide limit itself, and a kit cell switching on that rail
-overshoots it on every edge, so that row is pending with its best figure (the
-design notes give the three changes tried and why none can meet it). The
-self-test's analysis took 20.2 to 32.3 minutes a corner in that CI run, and
-the whole `.ci/run` took 47 minutes.
+passes at every corner, and DONE rises at {done_ns} ns. At the fast corners
+VDD_LV is 1.32 V, the thin-oxide limit itself, and a kit cell switching on that
+rail overshoots it on every edge, so that row is unmet and recorded as out of
+reach with the records of three attempts (doc/records/thin_oxide); it stays in
+`signoff/pending` with its best figure. The self-test's analysis took
+{st_min} to {st_max} minutes a corner in that CI run, and the whole `.ci/run`
+took {ci_minutes} minutes.
+
+The self-test is also designed for a real die's noise and mismatch. The
+detector starts with a tuned 35 GHz preamplifier that is on only during the
+self-test, stores its rectifier's offset on a thick-oxide follower's gate
+before the zero sample, and keeps every decision's margin at least six times
+the rms noise at the decision (.noise estimate, detector bench, least
+{margin_min} at slow_hot). Its unit-1 reading holds over 20 fixed-seed mismatch
+samples at slow_hot, typical and fast_cold ({reading_mm_min} mV at least), and the
+sampler, comparator and logic decide every code right on 20 samples at
+slow_hot and at fast_hot with the detector's noise added (core_mismatch). The
+whole-chip self-test over mismatch samples (`make selftest-mismatch`) has not
+been run yet. The datasheet's section "Self-test on silicon" gives the figures.
 
 The model (`model/oshbeam.va`, OpenVAF) takes its parameters from block
 simulations at each corner and is compared with the transistor chain at every
@@ -73,17 +84,17 @@ signed weight; the model rows above come from that comparison, with the
 extracted array in the block runs. The self-test logic passes its
 self-checking bench around the model (the nominal circuit and 27 single-unit
 faults, 0 failures), has no unknown output after reset in Icarus, and routes
-in the stock OpenROAD flow with no violation and 0.108 ns of slack at the slow
-corner and 0.127 ns at the fast corner at 400 MHz with a 5% derate. Four
+in the stock OpenROAD flow with no violation and {slack_slow} ns of slack at the slow
+corner and {slack_fast} ns at the fast corner at 400 MHz with a 5% derate. Four
 planted faults (a crossed steering pair, a small test capacitor, a slip in the
 layout's cell order and one in the logic's code table) are each caught.
 
-Supply power at typical is 62.4 mW (limit 70 mW). Over 20 fixed-seed mismatch
-samples at typical the gain step error is at most 0.57 dB for w = 2 to 12 and
-0.65 dB for w = 1, and the comparator's offset after autozero has a sigma of
-0.19 mV (limit 0.25 mV, a twentieth of the smallest unit-1 reading the project
-allows). IP1dB at typical is -25.8 dBm (stretch limit -30 dBm), and the phase
-spread across magnitudes is at most 0.93 degrees (stretch limit 6). Rows not
+Supply power at typical is {power} mW (limit 70 mW). Over 20 fixed-seed mismatch
+samples at typical the gain step error is at most {steps_mm} dB for w = 2 to 12 and
+{steps_w1_mm} dB for w = 1, and the comparator's offset after autozero has a sigma of
+{offset_sigma} mV (limit 0.25 mV, a twentieth of the smallest unit-1 reading the project
+allows). IP1dB at typical is {ip1db} dBm (stretch limit -30 dBm), and the phase
+spread across magnitudes is at most {phase} degrees (stretch limit 6). Rows not
 met are listed in `signoff/pending` with their best figures.
 
 ## Set-up
@@ -114,8 +125,10 @@ specification's ranges, `make blocks` the chain and detector block benches at
 every corner, `make selftest-faults` six planted unit faults through the
 transistor self-test, `make records` the model's compression at every corner,
 `make logic-records` the logic bench around the model at every corner and at
-10 MHz, and `make sizing` the transformer stagger; each records its result in
-doc/records.
+10 MHz, `make core-records` the sampler, comparator and logic at 10 MHz over
+mismatch samples with the detector's noise, `make selftest-mismatch` the
+whole-chip self-test over 8 mismatch samples at slow_hot and typical, and
+`make sizing` the transformer stagger; each records its result in doc/records.
 
 ## Layout of the project
 
