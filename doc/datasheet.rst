@@ -201,7 +201,7 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` in ``.ci/run`` on a clean clone of commit {commit}. The chain is
+``signoff run`` in ``.ci/run`` on a clean clone of commit c9132a7. The chain is
 simulated with the extracted VGA array, and the hold droop on the sampler's
 schematic alone.
 
@@ -217,25 +217,25 @@ schematic alone.
      - fast_hot
    * - S21, 26 to 43 GHz, least (dB)
      - at least 10
-     - 19.96
-     - 17.11
-     - 15.02
-     - 23.06
-     - 22.50
+     - 20.27
+     - 17.42
+     - 15.08
+     - 23.36
+     - 22.80
    * - S21 at 35 GHz (dB)
      - 
-     - 22.24
-     - 19.11
-     - 16.94
-     - 25.72
-     - 24.77
+     - 22.37
+     - 19.18
+     - 16.98
+     - 25.93
+     - 24.95
    * - S21 ripple, 26 to 43 GHz (dB)
      - 
-     - 4.45
-     - 3.07
-     - 2.46
-     - 6.21
-     - 5.45
+     - 4.18
+     - 2.76
+     - 2.40
+     - 5.93
+     - 5.19
    * - S11, largest in band (dB)
      - at most -7
      - -11.54
@@ -260,8 +260,8 @@ schematic alone.
    * - Gain step error, w = 2 to 12 (dB)
      - at most 1
      - 0.34
-     - 0.39
-     - 0.57
+     - 0.38
+     - 0.56
      - 0.19
      - 0.29
    * - Gain step error, w = 1 (dB)
@@ -273,25 +273,25 @@ schematic alone.
      - 0.32
    * - Phase spread across magnitudes (degrees)
      - at most 6 (stretch)
-     - 0.28
-     - 0.22
-     - 0.93
+     - 0.27
+     - 0.21
+     - 0.90
+     - 0.45
      - 0.47
-     - 0.48
    * - Transient gain, -40 dBm at 35 GHz, lower sign (dB)
      - at least 10
-     - 22.22
-     - 19.07
-     - 16.93
-     - 25.66
-     - 24.77
+     - 22.34
+     - 19.13
+     - 16.96
+     - 25.85
+     - 24.94
    * - Largest npn13G2 Vce in the receive run (V)
      - at most 1.6
-     - 1.350
+     - 1.384
      - 1.374
-     - 1.339
-     - 1.446
-     - 1.357
+     - 1.206
+     - 1.555
+     - 1.405
    * - Q1 collector current (mA)
      - 
      - 5.28
@@ -307,9 +307,9 @@ schematic alone.
      - 0.015
      - 0.016
 
-Supply power at typical is {power} mW against 70 mW (power bench, same run). Over
+Supply power at typical is 62.9 mW against 70 mW (power bench, same run). Over
 20 fixed-seed mismatch samples at typical the gain step error is at most
-{steps_mm} dB for w = 2 to 12 and {steps_w1_mm} dB for w = 1. IP1dB at typical is {ip1db} dBm
+0.57 dB for w = 2 to 12 and 0.64 dB for w = 1. IP1dB at typical is -25.8 dBm
 (stretch limit -30 dBm).
 
 Every stage's current is proportional to absolute temperature from its
@@ -340,9 +340,9 @@ less at typical; the specification sets the limit at typical only).
 .. image:: plots/noise.png
 .. image:: plots/steps.png
 
-The plots are made by ``doc/plots.py`` from the same CI run at every corner,
-with the extracted array. The steps plot shows the 20 mismatch samples of
-typical in grey.
+The plots are made by ``doc/plots.py`` from the same CI run, with the extracted
+array, at every corner but fast_cold, whose self-test did not finish there. The
+steps plot shows the 20 mismatch samples of typical in grey.
 
 Transformers
 ------------
@@ -406,6 +406,8 @@ Self-test results
 
 From the same CI run, whole circuit on transistors with the logic
 co-simulated at 400 MHz, the tone at 0 dBm, RFIN and the outputs open. The
+run at fast_cold passed the bench's 40 minutes and was stopped (see
+Verification run times). The
 readings are the detector's zero-code output less its output.
 
 .. list-table::
@@ -423,53 +425,53 @@ readings are the detector's zero-code output less its output.
      - 1
      - 1
      - 1
-     - 1
+     - stopped
      - 1
    * - unit-1 reading (mV)
      - at least 5
-     - 145.0
-     - 75.8
-     - 12.9
-     - 211.6
-     - 133.2
+     - 263.8
+     - 165.1
+     - 24.5
+     - stopped
+     - 175.7
    * - largest null over unit-1 reading
      - at most 0.25
-     - 0.007
-     - 0.036
-     - 0.018
-     - 0.129
-     - 0.007
+     - 0.003
+     - 0.006
+     - 0.052
+     - stopped
+     - 0.009
    * - largest npn13G2 Vce (V)
      - at most 1.6
-     - 1.415
-     - 1.407
-     - 1.345
-     - 1.530
-     - 1.356
+     - 1.447
+     - 1.411
+     - 1.227
+     - stopped
+     - 1.416
    * - largest sg13_lv terminal voltage (V)
      - at most 1.32
      - 1.274
      - 1.184
      - 1.156
-     - 1.396
+     - stopped
      - 1.377
    * - DONE (ns)
      - 
-     - 81.32
-     - 81.32
-     - 81.32
-     - 81.32
-     - 81.32
+     - 93.82
+     - 93.82
+     - 93.82
+     - stopped
+     - 93.82
    * - analysis time of the run (minutes)
      - 
-     - 15.2
-     - 19.0
-     - 18.2
-     - 24.4
-     - 18.2
+     - 26.5
+     - 31.2
+     - 29.2
+     - stopped at 40
+     - 30.8
 
-The self-test passes at every corner, VDD_LV 1.08 V at the slow corners
-included. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
+The self-test passes at every corner that finished, VDD_LV 1.08 V at the slow
+corners included. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
 itself. A kit cell switching on that rail overshoots it on every edge, by
 0.6 mV even with a 4 ns input edge in the kit inverter bench, so the largest
 sg13_lv terminal voltage is over its limit there. Three attempts to meet it
@@ -477,7 +479,7 @@ are recorded in ``doc/records/thin_oxide``, and the row is recorded as out of
 reach with its best figure. It can be met only with the thin-oxide circuits on
 an internal rail below 1.32 V, a change of the supply plan.
 
-The comparator's offset after autozero has a sigma of {offset_sigma} mV over 20
+The comparator's offset after autozero has a sigma of 0.19 mV over 20
 fixed-seed mismatch samples at typical (offset bench, same run), against
 0.25 mV, which is a twentieth of the smallest unit-1 reading allowed. The
 detector's noise and mismatch are covered in "Self-test on silicon" below.
@@ -487,6 +489,119 @@ detector's noise and mismatch are covered in "Self-test on silicon" below.
 The plot is made by ``doc/plots.py`` from the same CI run. It gives each
 compare step's reading over the unit-1 reading at every corner, against the
 threshold of a quarter.
+
+Self-test on silicon
+--------------------
+
+Every decision of the self-test also sees the detector's own noise, and every
+die its own mismatch. The detector is designed so that each decision's margin
+(a quarter of the unit-1 reading less the largest null) is at least six times
+the rms noise at that decision at every corner. A tuned 35 GHz preamplifier
+(``detector_amp``, two neutralised npn13G2 pairs on centre-tapped 250 pH loads,
+on only while TONE_ON is high) lifts the unit-1 amplitude at the rectifier
+about tenfold, because the rectifier's signal grows with the square of that
+amplitude and its noise does not. The rectifier has no gain after it. Its
+offset is stored on the gate of a thick-oxide follower, which DETECTOR_ZERO
+resets before the zero sample.
+
+The detector bench drives the detector alone at 35 GHz through 250 ohm a side
+with the unit-1 and largest-null amplitudes that the nominal chain puts on
+T3's secondary at each corner, loaded by the sampler and comparator. The noise
+comes from .noise of the detector at its quiescent point with the tone off,
+integrated from 0.1 MHz to 30 GHz, and is scaled by 1.27 for the two held
+samples in the threshold. ngspice has no periodic noise analysis, so this is an
+estimate. Figures from the CI run of c9132a7, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Unit-1 reading (mV)
+     - 255.1
+     - 126.2
+     - 19.3
+     - 328.5
+     - 165.5
+   * - Zero-code output (V)
+     - 0.625
+     - 0.552
+     - 0.595
+     - 0.541
+     - 0.672
+   * - Largest null reading (mV)
+     - -0.27
+     - -0.46
+     - -0.80
+     - -0.04
+     - -0.15
+   * - Noise at the decision (mV rms)
+     - 0.336
+     - 0.324
+     - 0.335
+     - 0.307
+     - 0.327
+   * - Margin over the noise
+     - 189.1
+     - 95.8
+     - 12.0
+     - 267.8
+     - 125.9
+   * - Release step (mV)
+     - 18.2
+     - 14.2
+     - 14.8
+     - 17.7
+     - 22.5
+
+Over 20 fixed-seed mismatch samples the detector keeps its reading and its
+zero-code output (detector bench, same run, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Unit-1 reading (mV)
+     - Zero-code output (V)
+     - Margin over the noise
+   * - slow_hot
+     - 20
+     - 14.1 to 19.5
+     - 0.583 to 0.612
+     - 7.9 to 12.1
+   * - typical
+     - 20
+     - 227.8 to 275.4
+     - 0.581 to 0.662
+     - 156.7 to 215.0
+   * - fast_cold
+     - 20
+     - 307.3 to 348.2
+     - 0.486 to 0.604
+     - 240.1 to 284.2
+
+
+The core bench (``core_mismatch``) runs the sampler, comparator and logic at
+400 MHz with a detector stand-in at the reading row's limit of 5 mV, every
+null at 0.65 mV (0.13 of the reading, the largest null ratio of the chain
+before the detector was rebuilt), and a seeded noise at the stand-in's output sized from the detector
+bench (17.3 nV/sqrt(Hz) in 250 MHz). Over 20 samples at slow_hot and 20 at
+fast_hot 40 of 40 samples made every decision right (same run, schematic). The
+stand-in's noise over a sample was 0.22 to 0.29 mV rms at slow_hot and
+0.22 to 0.29 mV at fast_hot, and the shared threshold lay -0.10 to 0.24 mV
+(slow_hot) and -0.02 to 0.46 mV (fast_hot) beyond a quarter of the held reading,
+positive away from the nulls. The same bench at 10 MHz (``make core-records``)
+made every one of its 400 decisions right on an earlier form of the deck, with
+0.1 mV of noise and the nulls in two-cycle steps (doc/records).
+
+``make selftest-mismatch`` runs the whole-chip self-test over 8 fixed-seed
+samples at slow_hot and at typical. It has not been run on this design yet,
+and the pending list says so.
 
 Model
 -----
@@ -646,7 +761,7 @@ Self-test logic
 ---------------
 
 ``rtl/selftest.sv`` is checked four ways. The numbers are from the CI run of
-{commit}.
+c9132a7.
 
 .. list-table::
    :header-rows: 1
@@ -682,11 +797,11 @@ Self-test logic
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - slow (1.08 V, 125 C)
-     - {setup_slow}
-     - {hold_slow}
+     - 0.166
+     - 0.185
    * - fast (1.32 V, -40 C)
-     - {setup_fast}
-     - {hold_fast}
+     - 0.594
+     - 0.119
 
 The logic bench checks PASS on SO as DONE rises for every case, and each
 result bit whose decision the fault makes clear. A fault must read FAIL.
@@ -756,10 +871,31 @@ Verification run times
 ----------------------
 
 The self-test bench sets the length of CI. The table gives ngspice's analysis
-time of that bench at each corner in the CI run of {commit}. ngspice counts the
+time of that bench at each corner in the CI run of c9132a7. ngspice counts the
 time by the clock, and sign-off gives each bench one core.
 
-{selftest_times}
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analysis time (minutes)
+     - Seconds per simulated ns
+   * - typical
+     - 26.5
+     - 16.8
+   * - slow_cold
+     - 31.2
+     - 19.8
+   * - slow_hot
+     - 29.2
+     - 18.5
+   * - fast_cold
+     - stopped at 40
+     - more than 25
+   * - fast_hot
+     - 30.8
+     - 19.6
+
 
 The bench simulates 94.5 ns and allows itself 40 minutes a corner. Every time
 step evaluates 146 npn13G2, about 300 PSP devices, the kit's resistor models
@@ -768,7 +904,34 @@ and the extracted array's wiring at a step of 2 ps or less.
 The other benches took the wall times below in the same run, each on a
 shared machine (from the times of its run folder).
 
-{bench_times}
+.. list-table::
+   :header-rows: 1
 
-The oshbeam sign-off took {oshbeam_minutes} minutes in all, its planted faults included,
-and the whole ``.ci/run`` {ci_minutes} minutes.
+   * - Bench
+     - Wall time a run
+   * - sparam
+     - 13 to 35 s
+   * - noise
+     - 8 to 19 s
+   * - steps
+     - 80 to 273 s
+   * - receive
+     - 218 to 289 s
+   * - compression (typical)
+     - 364 s
+   * - detector (a run, nominal and samples)
+     - 48 to 71 s
+   * - core_mismatch (a run, samples)
+     - 33 to 44 s
+   * - offset (a run, samples)
+     - 33 to 50 s
+   * - droop
+     - 2 to 3 s
+   * - reset, rtlcheck
+     - 1 s or less
+
+
+In that run the self-test at fast_cold passed the bench's 40 minutes and was
+stopped, so the run failed. A ``signoff sim`` of the five corners side by side
+with three more runs, on the same circuit with the null of step 4 one cycle
+longer, took 37.5 minutes there. The bench now allows itself 50 minutes.

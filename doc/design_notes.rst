@@ -637,8 +637,8 @@ Decisions at the reading row's limit
    +0.40 mV at fast_hot over the samples, away from the nulls. With the
    detector's own .noise in place of the 0.1 mV (17.3 nV/sqrt(Hz) in
    250 MHz, 0.22 to 0.29 mV rms over a sample) and the three-cycle nulls,
-   all 40 samples still decide every code right (signoff sim of the
-   core_mismatch row, schematic).
+   all 40 samples still decide every code right (CI run of c9132a7,
+   schematic).
 
    The comparator adds a larger term of its own. When autozero ends, its
    input switches kick the floating threshold by 0.6 to 1.0 mV (core bench,

@@ -25,7 +25,7 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 ## Results
 
 The figures below come from the `signoff run` in `.ci/run` on a clean clone of
-commit {commit}, at maximum magnitude. Every bench of the whole chain
+commit c9132a7, at maximum magnitude. Every bench of the whole chain
 (S-parameters, noise, steps, receive, power and the self-test) simulates the
 VGA unit array from its extracted layout and the other blocks as schematics
 with estimated wire loads. The hold droop and the comparator's offset are
@@ -37,42 +37,47 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| S21, 26 to 43 GHz, least (dB) | at least 10 | 19.96 | 17.11 | 15.02 | 23.06 | 22.50 |
+| S21, 26 to 43 GHz, least (dB) | at least 10 | 20.27 | 17.42 | 15.08 | 23.36 | 22.80 |
 | S11, largest in band (dB) | at most -7 | -11.54 | -12.78 | -10.76 | -8.78 | -10.46 |
 | Noise figure, largest in band (dB) | at most 6.5 | 3.39 | 3.57 | 6.31 | 2.10 | 3.67 |
 | Stability factor mu, 1 to 100 GHz | at least 1 | 1.087 | 1.116 | 1.130 | 1.056 | 1.066 |
-| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.34 | 0.39 | 0.57 | 0.19 | 0.29 |
+| Gain step error, w = 2 to 12 (dB) | at most 1 | 0.34 | 0.38 | 0.56 | 0.19 | 0.29 |
 | Gain step error, w = 1 (dB) | at most 2 | 0.37 | 0.42 | 0.61 | 0.21 | 0.32 |
 | Gain step error of the array alone, w = 2 to 12 (dB) | at most 1 | 0.35 | 0.40 | 0.62 | 0.19 | 0.30 |
-| Transient gain at 35 GHz, both signs (dB) | at least 10 | 22.22 | 19.07 | 16.93 | 25.66 | 24.77 |
-| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.350 | 1.374 | 1.339 | 1.446 | 1.357 |
-| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| Largest null over unit-1 reading | at most 0.25 | 0.007 | 0.036 | 0.018 | 0.129 | 0.007 |
-| Unit-1 detector reading (mV) | at least 5 | 145.0 | 75.8 | 12.9 | 211.6 | 133.2 |
-| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.415 | 1.407 | 1.345 | 1.530 | 1.356 |
-| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.396 | 1.377 |
-| Detector margin over its noise at the decision | at least 6 | - | - | - | - | - |
+| Transient gain at 35 GHz, both signs (dB) | at least 10 | 22.34 | 19.13 | 16.96 | 25.85 | 24.94 |
+| Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.384 | 1.374 | 1.206 | 1.555 | 1.405 |
+| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 1 | stopped | 1 |
+| Largest null over unit-1 reading | at most 0.25 | 0.003 | 0.006 | 0.052 | stopped | 0.009 |
+| Unit-1 detector reading (mV) | at least 5 | 263.8 | 165.1 | 24.5 | stopped | 175.7 |
+| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.447 | 1.411 | 1.227 | stopped | 1.416 |
+| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | stopped | 1.377 |
+| Detector margin over its noise at the decision | at least 6 | 189.1 | 95.8 | 12.0 | 267.8 | 125.9 |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
 | Model gain against transistors, 35 GHz, 24 weights, largest gap (dB) | at most 0.5 | 0.019 | 0.020 | 0.052 | 0.009 | 0.021 |
-| Unit-1 reading of the fitted model (mV) | at least 5 | 172.3 | 78.0 | 16.1 | 213.8 | 140.7 |
-| Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0005 | 0.0090 | 0.0025 | 0.0003 | 0.0002 |
+| Unit-1 reading of the fitted model (mV) | at least 5 | 292.5 | 183.1 | 27.5 | 369.4 | 199.8 |
+| Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0123 | 0.0345 | 0.0118 | 0.0232 | 0.0003 |
 
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
-passes at every corner, and DONE rises at {done_ns} ns. At the fast corners
-VDD_LV is 1.32 V, the thin-oxide limit itself, and a kit cell switching on that
-rail overshoots it on every edge, so that row is unmet and recorded as out of
-reach with the records of three attempts (doc/records/thin_oxide); it stays in
-`signoff/pending` with its best figure. The self-test's analysis took
-{st_min} to {st_max} minutes a corner in that CI run, and the whole `.ci/run`
-took {ci_minutes} minutes.
+and DONE rises at 93.8 ns. In that CI run it passed at typical, slow_cold,
+slow_hot and fast_hot, with analysis times of 26.5 to 31.2 minutes. At
+fast_cold it passed the bench's 40 minutes and was stopped, so that `.ci/run`
+failed. A `signoff sim` of the five corners side by side on the same circuit,
+with the null of step 4 one cycle longer, passed at fast_cold in 37.5 minutes
+(unit-1 reading 344.0 mV, null ratio 0.027, largest Vce 1.593 V). The bench now
+allows 50 minutes, and its cost at fast_cold is listed in `signoff/pending`.
+At the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, and a kit
+cell switching on that rail overshoots it on every edge, so that row is unmet
+and recorded as out of reach with the records of three attempts
+(doc/records/thin_oxide); it stays in `signoff/pending` with its best figure
+(1.377 V at fast_hot, 1.396 V at fast_cold).
 
 The self-test is also designed for a real die's noise and mismatch. The
 detector starts with a tuned 35 GHz preamplifier that is on only during the
 self-test, stores its rectifier's offset on a thick-oxide follower's gate
 before the zero sample, and keeps every decision's margin at least six times
 the rms noise at the decision (.noise estimate, detector bench, least
-{margin_min} at slow_hot). Its unit-1 reading holds over 20 fixed-seed mismatch
-samples at slow_hot, typical and fast_cold ({reading_mm_min} mV at least), and the
+12.0 at slow_hot). Its unit-1 reading holds over 20 fixed-seed mismatch
+samples at slow_hot, typical and fast_cold (14.1 mV at least), and the
 sampler, comparator and logic decide every code right on 20 samples at
 slow_hot and at fast_hot with the detector's noise added (core_mismatch). The
 whole-chip self-test over mismatch samples (`make selftest-mismatch`) has not
@@ -84,17 +89,17 @@ signed weight; the model rows above come from that comparison, with the
 extracted array in the block runs. The self-test logic passes its
 self-checking bench around the model (the nominal circuit and 27 single-unit
 faults, 0 failures), has no unknown output after reset in Icarus, and routes
-in the stock OpenROAD flow with no violation and {slack_slow} ns of slack at the slow
-corner and {slack_fast} ns at the fast corner at 400 MHz with a 5% derate. Four
+in the stock OpenROAD flow with no violation and 0.166 ns of slack at the slow
+corner and 0.119 ns at the fast corner at 400 MHz with a 5% derate. Four
 planted faults (a crossed steering pair, a small test capacitor, a slip in the
 layout's cell order and one in the logic's code table) are each caught.
 
-Supply power at typical is {power} mW (limit 70 mW). Over 20 fixed-seed mismatch
-samples at typical the gain step error is at most {steps_mm} dB for w = 2 to 12 and
-{steps_w1_mm} dB for w = 1, and the comparator's offset after autozero has a sigma of
-{offset_sigma} mV (limit 0.25 mV, a twentieth of the smallest unit-1 reading the project
-allows). IP1dB at typical is {ip1db} dBm (stretch limit -30 dBm), and the phase
-spread across magnitudes is at most {phase} degrees (stretch limit 6). Rows not
+Supply power at typical is 62.9 mW (limit 70 mW). Over 20 fixed-seed mismatch
+samples at typical the gain step error is at most 0.57 dB for w = 2 to 12 and
+0.64 dB for w = 1, and the comparator's offset after autozero has a sigma of
+0.19 mV (limit 0.25 mV, a twentieth of the smallest unit-1 reading the project
+allows). IP1dB at typical is -25.8 dBm (stretch limit -30 dBm), and the phase
+spread across magnitudes is at most 0.90 degrees (stretch limit 6). Rows not
 met are listed in `signoff/pending` with their best figures.
 
 ## Set-up
