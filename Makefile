@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typical
-BENCHES = sparam noise steps receive power compression droop offset detector core_mismatch model rtlcheck logic reset flow selftest
+BENCHES = sparam noise steps receive power compression droop offset detector detector_reading core_mismatch model rtlcheck logic reset flow selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -71,9 +71,14 @@ rtone_src tone_src tone 50
 * the 2 ps step that keeps this run within its time. KLU would save about 13%,
 * but its operating point fails at slow_hot. A relative tolerance of 2e-3 saves
 * about 20% of the run, mostly rejected timepoints.
-.option method=trap interp warn=1 reltol=2e-3
+* With the logic's XSPICE bridges in the deck ngspice cuts the truncation-error
+* tolerance trtol from 7 to 1, and the step then falls to 1.6 ps on average with a
+* quarter of all timepoints rejected. xtrtol = 2 sets it to 2 instead: about half
+* the run's time, with the unit-1 readings within 4% and the nulls within 0.2 mV of the
+* run at 1. At 5 and 7 slow_hot stops at 20 ns with too small a step.
+.option method=trap interp warn=1 reltol=2e-3 xtrtol=2
 .save v(xdut.det) v(xdut.threshold) v(cmp) v(so) v(done) v(latch) v(track_zero) v(track_one)
-* DONE rises at 93.8 ns, and every simulated ns costs about 20 s of CPU
+* DONE rises at 93.8 ns, and every simulated ns costs about 10 to 13 s of CPU
 .tran 2p 94.5n 0 2p
 
 .control

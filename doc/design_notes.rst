@@ -740,3 +740,28 @@ Self-test slowed by benches that took more than a core
    flow used two cores, so up to eleven processes shared the machine. In
    sign-off the logic bench now runs its cases one at a time, and the flow
    uses one core.
+
+Self-test bench stepped by the logic's bridges, not by the tone
+   After the detector was rebuilt, the whole-chip self-test at fast_cold
+   passed its 40 minutes in the CI run of c9132a7, and the bench was allowed
+   50. Its statistics at typical (ngspice ``rusage all``, a signoff sim of
+   the bench with only the step changed) showed why a longer step limit
+   could not help: 59,095 accepted and 21,967 rejected timepoints over
+   94.5 ns, 1.6 ps a step on average against the 2 ps limit, 4.3 Newton
+   iterations a point and 73% of the time in device evaluation; a 2.5 ps
+   limit took 1586 s and 3 ps 1617 s against 1588 s at 2 ps. With XSPICE
+   devices in a deck, ngspice lowers the truncation-error tolerance trtol
+   from 7 to 1, so the tone's truncation error, not the limit, set the step.
+   The option xtrtol sets that tolerance instead. At 7 every step sat at
+   2 ps with none rejected (931 s at typical), but slow_hot stopped at 20 ns
+   with too small a step in the cascode; 5 failed there too, and with a
+   relative tolerance of 1e-3 as well. At 3 and at 2 slow_hot ran through.
+   The bench now sets xtrtol = 2, the lowest of the tolerances tried that
+   saves about half the run. Against the runs at trtol = 1 its unit-1
+   reading moved from 263.8 to 268.1 mV at typical, 165.1 to 164.6 at
+   slow_cold, 24.5 to 23.5 at slow_hot and 175.7 to 179.2 at fast_hot, and
+   the largest null by at most 0.2 mV; the analysis took 982, 1303, 936
+   and 1143 s, and 1608 s at fast_cold (unit-1 reading 347.1 mV), up to eight runs at once.
+   The detector's 20-sample row runs a deck of its own (detector_reading,
+   the zero code and unit 1 only, no .noise), 30 s a sample against 61 s
+   for the whole detector bench.
