@@ -51,6 +51,12 @@ misses included.
        (``benches/core_mismatch_10mhz.sp``), 20
        fixed-seed mismatch samples at slow_hot and fast_hot. The log lists
        every decision of every sample.
+   * - selftest_mismatch.md, selftest_mismatch.log
+     - ``make selftest-mismatch``
+     - The whole-chip self-test (``benches/selftest.sp``, extracted array)
+       over 8 fixed-seed mismatch samples at slow_hot and at typical: each
+       sample's pass, unit-1 reading, zero-code output, largest null and the
+       time DONE rises.
 
 The crossings were run on the circuits and benches of the CI run named in the
 README, every block as a schematic. Every block worked at every crossing and
@@ -72,15 +78,27 @@ rail for a given input edge, which the pending thin-oxide row rests on: at
 fast_cold 16.7 mV with a 50 ps edge, 9.1 mV with 200 ps, 2.6 mV with 1 ns and
 0.6 mV with 4 ns.
 
-The core records were run on the sampler whose hold switches are driven
-straight from inverters (see the design notes), before the nulls were
-reordered and lengthened to three cycles, with a seeded noise of 0.1 mV rms in
-150 MHz at the stand-in's output. The deck now carries the detector's own
-noise (0.27 mV rms in 250 MHz) and the longer sequence, and the target has not
-been run again on it. Every one of the 400 decisions at 10 MHz was right. The
-sampler's threshold lay 0.07 to 0.24 mV (slow_hot) and 0.12 to 0.35 mV
-(fast_hot) beyond a quarter of the held reading, away from the nulls, after the
-3.2 us sequence, against -0.02 to 0.20 and 0.09 to 0.40 mV at 400 MHz. The
-comparator's coupled gates and the held threshold therefore held over a
-10 MHz sequence at 125 C for a 5 mV reading on every sample. One run took 2.5
-to 3.5 minutes with three runs side by side.
+The core records were run on commit 3d20b24 (``make core-records``, sampler,
+comparator and logic as schematics), with the three-cycle nulls and the
+detector's own noise at the stand-in's output (0.26 to 0.27 mV rms in 250 MHz
+over the samples, from the run's seeded draws). Every one of the 400 decisions
+at 10 MHz was right, at slow_hot and at fast_hot on all 20 samples each. The
+sampler's threshold lay 0.02 to 0.33 mV (slow_hot) and 0.06 to 0.46 mV
+(fast_hot) beyond a quarter of the held reading, away from the nulls, after
+the 3.2 us sequence, and
+the comparator's smallest decide split was 1080 mV (slow_hot) and 1320 mV
+(fast_hot). The comparator's coupled gates and the held threshold therefore
+held over a 10 MHz sequence at 125 C for a 5 mV reading on every sample. One
+run took about 4.5 minutes with three runs side by side and eight whole-chip
+self-test runs beside them.
+
+The whole-chip self-test over mismatch was run on commit 3d20b24 with
+``make selftest-mismatch`` (16 runs, eight at a time, with three core runs
+beside them for the first half hour). Every one of the 16 samples passed. At
+slow_hot the unit-1 reading was 16.1 to 25.9 mV (24.5 mV nominal in the CI run
+of c9132a7) and the largest null 1.21 to 1.37 mV, a null ratio of 0.050 to
+0.081 against the 0.25 that the threshold allows; at typical the reading was
+253.9 to 276.6 mV and the largest null 0.70 to 22.6 mV, a ratio of 0.003 to
+0.088. The zero-code output stayed at 0.588 to 0.606 V (slow_hot) and 0.537 to
+0.604 V (typical). A run took 1433 to 1785 s of analysis at slow_hot and 1011
+to 1172 s at typical.
