@@ -201,7 +201,7 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` in ``.ci/run`` on a clean clone of commit c9132a7. The chain is
+``signoff run`` in ``.ci/run`` on a clean clone of commit 6594fd1. The chain is
 simulated with the extracted VGA array, and the hold droop on the sampler's
 schematic alone.
 
@@ -341,8 +341,8 @@ less at typical; the specification sets the limit at typical only).
 .. image:: plots/steps.png
 
 The plots are made by ``doc/plots.py`` from the same CI run, with the extracted
-array, at every corner but fast_cold, whose self-test did not finish there. The
-steps plot shows the 20 mismatch samples of typical in grey.
+array, at every corner. The steps plot shows the 20 mismatch samples of
+typical in grey.
 
 Transformers
 ------------
@@ -405,10 +405,9 @@ Self-test results
 -----------------
 
 From the same CI run, whole circuit on transistors with the logic
-co-simulated at 400 MHz, the tone at 0 dBm, RFIN and the outputs open. The
-run at fast_cold passed the bench's 40 minutes and was stopped (see
-Verification run times). The
-readings are the detector's zero-code output less its output.
+co-simulated at 400 MHz, the tone at 0 dBm, RFIN and the outputs open, and the
+array extracted. The readings are the detector's zero-code output less its
+output.
 
 .. list-table::
    :header-rows: 1
@@ -425,52 +424,52 @@ readings are the detector's zero-code output less its output.
      - 1
      - 1
      - 1
-     - stopped
+     - 1
      - 1
    * - unit-1 reading (mV)
      - at least 5
-     - 263.8
-     - 165.1
-     - 24.5
-     - stopped
-     - 175.7
+     - 268.1
+     - 164.6
+     - 23.5
+     - 347.1
+     - 179.2
    * - largest null over unit-1 reading
      - at most 0.25
-     - 0.003
-     - 0.006
-     - 0.052
-     - stopped
-     - 0.009
+     - 0.004
+     - 0.005
+     - 0.054
+     - 0.031
+     - 0.010
    * - largest npn13G2 Vce (V)
      - at most 1.6
      - 1.447
      - 1.411
-     - 1.227
-     - stopped
+     - 1.226
+     - 1.593
      - 1.416
    * - largest sg13_lv terminal voltage (V)
      - at most 1.32
      - 1.274
      - 1.184
      - 1.156
-     - stopped
+     - 1.395
      - 1.377
    * - DONE (ns)
      - 
      - 93.82
      - 93.82
      - 93.82
-     - stopped
+     - 93.82
      - 93.82
    * - analysis time of the run (minutes)
      - 
-     - 26.5
-     - 31.2
-     - 29.2
-     - stopped at 40
-     - 30.8
+     - 17.0
+     - 22.3
+     - 19.0
+     - 28.1
+     - 19.6
 
-The self-test passes at every corner that finished, VDD_LV 1.08 V at the slow
+The self-test passes at every corner, VDD_LV 1.08 V at the slow
 corners included. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
 itself. A kit cell switching on that rail overshoots it on every edge, by
 0.6 mV even with a 4 ns input edge in the kit inverter bench, so the largest
@@ -510,7 +509,7 @@ T3's secondary at each corner, loaded by the sampler and comparator. The noise
 comes from .noise of the detector at its quiescent point with the tone off,
 integrated from 0.1 MHz to 30 GHz, and is scaled by 1.27 for the two held
 samples in the threshold. ngspice has no periodic noise analysis, so this is an
-estimate. Figures from the CI run of c9132a7, schematic:
+estimate. Figures from the CI run of 6594fd1, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +558,10 @@ estimate. Figures from the CI run of c9132a7, schematic:
      - 22.5
 
 Over 20 fixed-seed mismatch samples the detector keeps its reading and its
-zero-code output (detector bench, same run, schematic):
+zero-code output (same run, schematic). The samples run ``detector_reading``,
+the detector bench's zero code and unit 1 with no noise analysis, so the
+margin of a sample is estimated here from its reading with the nominal
+corner's noise and largest null: (reading/4 - null)/noise.
 
 .. list-table::
    :header-rows: 1
@@ -568,40 +570,64 @@ zero-code output (detector bench, same run, schematic):
      - Samples
      - Unit-1 reading (mV)
      - Zero-code output (V)
-     - Margin over the noise
+     - Margin over the noise (estimate)
    * - slow_hot
      - 20
-     - 14.1 to 19.5
+     - 14.2 to 19.6
      - 0.583 to 0.612
-     - 7.9 to 12.1
+     - 8.2 to 12.2
    * - typical
      - 20
      - 227.8 to 275.4
      - 0.581 to 0.662
-     - 156.7 to 215.0
+     - 169 to 204
    * - fast_cold
      - 20
-     - 307.3 to 348.2
+     - 307.3 to 348.1
      - 0.486 to 0.604
-     - 240.1 to 284.2
+     - 250 to 284
 
 
 The core bench (``core_mismatch``) runs the sampler, comparator and logic at
 400 MHz with a detector stand-in at the reading row's limit of 5 mV, every
 null at 0.65 mV (0.13 of the reading, the largest null ratio of the chain
-before the detector was rebuilt), and a seeded noise at the stand-in's output sized from the detector
-bench (17.3 nV/sqrt(Hz) in 250 MHz). Over 20 samples at slow_hot and 20 at
-fast_hot 40 of 40 samples made every decision right (same run, schematic). The
-stand-in's noise over a sample was 0.22 to 0.29 mV rms at slow_hot and
-0.22 to 0.29 mV at fast_hot, and the shared threshold lay -0.10 to 0.24 mV
-(slow_hot) and -0.02 to 0.46 mV (fast_hot) beyond a quarter of the held reading,
-positive away from the nulls. The same bench at 10 MHz (``make core-records``)
-made every one of its 400 decisions right on an earlier form of the deck, with
-0.1 mV of noise and the nulls in two-cycle steps (doc/records).
+before the detector was rebuilt), and a seeded noise at the stand-in's output
+sized from the detector bench (17.3 nV/sqrt(Hz) in 250 MHz). Over 20 samples
+at slow_hot and 20 at fast_hot 40 of 40 samples made every decision right
+(same run, schematic). The stand-in's noise over a sample was 0.22 to
+0.29 mV rms, and the shared threshold lay -0.10 to 0.24 mV (slow_hot) and
+-0.02 to 0.46 mV (fast_hot) beyond a quarter of the held reading, positive
+away from the nulls. The same bench at 10 MHz (``make core-records``, commit
+3d20b24, the same deck) made every one of its 400 decisions right on 20
+samples at slow_hot and 20 at fast_hot, with the threshold 0.02 to 0.33 mV
+(slow_hot) and 0.06 to 0.46 mV (fast_hot) beyond a quarter after the 3.2 us
+sequence (doc/records).
 
 ``make selftest-mismatch`` runs the whole-chip self-test over 8 fixed-seed
-samples at slow_hot and at typical. It has not been run on this design yet,
-and the pending list says so.
+samples at slow_hot and at typical, with the array extracted. On commit
+3d20b24 every one of the 16 samples passed (doc/records/selftest_mismatch.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Passed
+     - Unit-1 reading (mV)
+     - Zero-code output (V)
+     - Largest null (mV)
+     - Largest null over unit-1 reading
+   * - slow_hot
+     - 8 of 8
+     - 16.1 to 25.9
+     - 0.588 to 0.606
+     - 1.21 to 1.37
+     - 0.050 to 0.081
+   * - typical
+     - 8 of 8
+     - 253.9 to 276.6
+     - 0.537 to 0.604
+     - 0.70 to 22.6
+     - 0.003 to 0.088
 
 Model
 -----
@@ -761,7 +787,7 @@ Self-test logic
 ---------------
 
 ``rtl/selftest.sv`` is checked four ways. The numbers are from the CI run of
-c9132a7.
+6594fd1.
 
 .. list-table::
    :header-rows: 1
@@ -871,8 +897,9 @@ Verification run times
 ----------------------
 
 The self-test bench sets the length of CI. The table gives ngspice's analysis
-time of that bench at each corner in the CI run of c9132a7. ngspice counts the
-time by the clock, and sign-off gives each bench one core.
+time of that bench at each corner in the CI run of 6594fd1. ngspice counts the
+time by the clock, and sign-off gives each bench one core; up to eight runs
+shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -881,25 +908,30 @@ time by the clock, and sign-off gives each bench one core.
      - Analysis time (minutes)
      - Seconds per simulated ns
    * - typical
-     - 26.5
-     - 16.8
+     - 17.0
+     - 10.8
    * - slow_cold
-     - 31.2
-     - 19.8
+     - 22.3
+     - 14.2
    * - slow_hot
-     - 29.2
-     - 18.5
+     - 19.0
+     - 12.1
    * - fast_cold
-     - stopped at 40
-     - more than 25
+     - 28.1
+     - 17.8
    * - fast_hot
-     - 30.8
      - 19.6
+     - 12.4
 
 
 The bench simulates 94.5 ns and allows itself 40 minutes a corner. Every time
 step evaluates 146 npn13G2, about 300 PSP devices, the kit's resistor models
-and the extracted array's wiring at a step of 2 ps or less.
+and the extracted array's wiring at a step of 2 ps or less. With the logic's
+XSPICE bridges in the deck, ngspice lowers its truncation-error tolerance to
+1, which held the step to 1.6 ps on average with a quarter of the timepoints
+rejected; the bench sets that tolerance to 2 (option xtrtol), which took
+these times down from 26.5 to 31.2 minutes, and more than 40 at fast_cold, in
+the CI run of c9132a7.
 
 The other benches took the wall times below in the same run, each on a
 shared machine (from the times of its run folder).
@@ -910,28 +942,35 @@ shared machine (from the times of its run folder).
    * - Bench
      - Wall time a run
    * - sparam
-     - 13 to 35 s
+     - 11 to 32 s
    * - noise
-     - 8 to 19 s
+     - 22 to 33 s
    * - steps
-     - 80 to 273 s
+     - 74 to 257 s
    * - receive
-     - 218 to 289 s
+     - 212 to 282 s
    * - compression (typical)
-     - 364 s
-   * - detector (a run, nominal and samples)
-     - 48 to 71 s
+     - 310 s
+   * - model
+     - 284 to 448 s
+   * - logic (typical)
+     - 305 s
+   * - flow
+     - 480 s
+   * - detector (nominal)
+     - 57 to 74 s
+   * - detector_reading (a run, samples)
+     - 30 to 50 s
    * - core_mismatch (a run, samples)
-     - 33 to 44 s
+     - 30 to 42 s
    * - offset (a run, samples)
-     - 33 to 50 s
+     - 29 to 39 s
    * - droop
-     - 2 to 3 s
+     - 2 s
    * - reset, rtlcheck
      - 1 s or less
 
-
-In that run the self-test at fast_cold passed the bench's 40 minutes and was
-stopped, so the run failed. A ``signoff sim`` of the five corners side by side
-with three more runs, on the same circuit with the null of step 4 one cycle
-longer, took 37.5 minutes there. The bench now allows itself 50 minutes.
+The whole-chip records runs in doc/records took longer a run, because more
+runs shared the machine: ``make selftest-mismatch`` 1011 to 1785 s of
+analysis a sample with eleven processes at first, and ``make core-records``
+about 4.5 minutes a run.

@@ -765,3 +765,17 @@ Self-test bench stepped by the logic's bridges, not by the tone
    The detector's 20-sample row runs a deck of its own (detector_reading,
    the zero code and unit 1 only, no .noise), 30 s a sample against 61 s
    for the whole detector bench.
+
+CI longer than its aim after the self-test was halved
+   With the self-test at about half its cost, ``.ci/run`` on a clean clone of
+   6594fd1 passed in 3172 s (52.9 minutes), against 3599 s for the landing
+   of c9132a7 and the 45 minutes aimed at. The spec check took 37.0 minutes:
+   the self-test at fast_cold, the longest run at 28.1 minutes, started five
+   minutes in behind the steps bench's samples, and the other runs kept all
+   eight cores busy to the end. The faults check took 14.8 minutes, because
+   the planted small tone capacitor is judged by the model's reading, and
+   sign-off refits the model at all five corners, two at a time, 4 to 6.5
+   minutes each. That fault was caught at slow_hot only, with 4.86 mV against
+   the row's 5 mV. Both are listed in ``signoff/pending``: the model's block
+   fits still run at a 1 ps step, and a row on the tone's amplitude at the
+   first stage would judge that fault in seconds and with margin.

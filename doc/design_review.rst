@@ -207,9 +207,10 @@ and worked the cases by hand. The noise of case 17 was then measured with
      - high
      - Offset storage on thick-oxide MOS gates, reset by switches with gate
        drive at the node's level.
-     - ``detector`` over 20 samples at slow_hot, typical and fast_cold (row
+     - ``detector_reading`` (the detector bench's zero code and unit 1) over
+       20 samples at slow_hot, typical and fast_cold (row
        detector_reading_mismatch); the core bench at 10 MHz
-       (``make core-records``).
+       (``make core-records``, 400 of 400 decisions right).
    * - 19
      - Resetting the detector's storage with AUTOZERO would release it a
        cycle after TRACK_ZERO falls, so V0 would miss the release step that
@@ -226,9 +227,10 @@ and worked the cases by hand. The noise of case 17 was then measured with
        scales the unit-1 reading by 0.70 at one sigma and 0.29 at two.
      - high
      - Offset storage ahead of every gain stage that could saturate.
-     - ``detector`` reading over 20 samples at slow_hot, typical and
+     - ``detector_reading`` over 20 samples at slow_hot, typical and
        fast_cold (row detector_reading_mismatch); the whole-chip self-test
-       over 8 samples at slow_hot and typical (``make selftest-mismatch``).
+       over 8 samples at slow_hot and typical (``make selftest-mismatch``,
+       16 of 16 samples pass).
    * - 21
      - The kit's fixed npn13G2 cell is Nx = 1, so a drawn Q1 is ten
        instances and each cascode device eight, each with its own substrate

@@ -25,7 +25,7 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 ## Results
 
 The figures below come from the `signoff run` in `.ci/run` on a clean clone of
-commit c9132a7, at maximum magnitude. Every bench of the whole chain
+commit 6594fd1, at maximum magnitude. Every bench of the whole chain
 (S-parameters, noise, steps, receive, power and the self-test) simulates the
 VGA unit array from its extracted layout and the other blocks as schematics
 with estimated wire loads. The hold droop and the comparator's offset are
@@ -46,11 +46,11 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 | Gain step error of the array alone, w = 2 to 12 (dB) | at most 1 | 0.35 | 0.40 | 0.62 | 0.19 | 0.30 |
 | Transient gain at 35 GHz, both signs (dB) | at least 10 | 22.34 | 19.13 | 16.96 | 25.85 | 24.94 |
 | Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.384 | 1.374 | 1.206 | 1.555 | 1.405 |
-| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 1 | stopped | 1 |
-| Largest null over unit-1 reading | at most 0.25 | 0.003 | 0.006 | 0.052 | stopped | 0.009 |
-| Unit-1 detector reading (mV) | at least 5 | 263.8 | 165.1 | 24.5 | stopped | 175.7 |
-| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.447 | 1.411 | 1.227 | stopped | 1.416 |
-| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | stopped | 1.377 |
+| Self-test passes (1 = pass) | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| Largest null over unit-1 reading | at most 0.25 | 0.004 | 0.005 | 0.054 | 0.031 | 0.010 |
+| Unit-1 detector reading (mV) | at least 5 | 268.1 | 164.6 | 23.5 | 347.1 | 179.2 |
+| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.447 | 1.411 | 1.226 | 1.593 | 1.416 |
+| Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.395 | 1.377 |
 | Detector margin over its noise at the decision | at least 6 | 189.1 | 95.8 | 12.0 | 267.8 | 125.9 |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
 | Model gain against transistors, 35 GHz, 24 weights, largest gap (dB) | at most 0.5 | 0.019 | 0.020 | 0.052 | 0.009 | 0.021 |
@@ -58,18 +58,16 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 | Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0123 | 0.0345 | 0.0118 | 0.0232 | 0.0003 |
 
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
-and DONE rises at 93.8 ns. In that CI run it passed at typical, slow_cold,
-slow_hot and fast_hot, with analysis times of 26.5 to 31.2 minutes. At
-fast_cold it passed the bench's 40 minutes and was stopped, so that `.ci/run`
-failed. A `signoff sim` of the five corners side by side on the same circuit,
-with the null of step 4 one cycle longer, passed at fast_cold in 37.5 minutes
-(unit-1 reading 344.0 mV, null ratio 0.027, largest Vce 1.593 V). The bench now
-allows 50 minutes, and its cost at fast_cold is listed in `signoff/pending`.
-At the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, and a kit
-cell switching on that rail overshoots it on every edge, so that row is unmet
-and recorded as out of reach with the records of three attempts
+and DONE rises at 93.8 ns. In that CI run it passed at every corner, with
+analysis times of 17.0 (typical) to 28.1 minutes (fast_cold), eight runs
+side by side. The bench runs ngspice at a truncation-error tolerance of 2
+(option xtrtol), which about halves its time against the tolerance of 1 that
+ngspice takes by default beside the logic's XSPICE bridges (see the design
+notes). At the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, and
+a kit cell switching on that rail overshoots it on every edge, so that row is
+unmet and recorded as out of reach with the records of three attempts
 (doc/records/thin_oxide); it stays in `signoff/pending` with its best figure
-(1.377 V at fast_hot, 1.396 V at fast_cold).
+(1.377 V at fast_hot, 1.395 V at fast_cold).
 
 The self-test is also designed for a real die's noise and mismatch. The
 detector starts with a tuned 35 GHz preamplifier that is on only during the
@@ -77,11 +75,13 @@ self-test, stores its rectifier's offset on a thick-oxide follower's gate
 before the zero sample, and keeps every decision's margin at least six times
 the rms noise at the decision (.noise estimate, detector bench, least
 12.0 at slow_hot). Its unit-1 reading holds over 20 fixed-seed mismatch
-samples at slow_hot, typical and fast_cold (14.1 mV at least), and the
+samples at slow_hot, typical and fast_cold (14.2 mV at least), and the
 sampler, comparator and logic decide every code right on 20 samples at
 slow_hot and at fast_hot with the detector's noise added (core_mismatch). The
-whole-chip self-test over mismatch samples (`make selftest-mismatch`) has not
-been run yet. The datasheet's section "Self-test on silicon" gives the figures.
+whole-chip self-test passes on all 8 fixed-seed mismatch samples at slow_hot
+and all 8 at typical (`make selftest-mismatch`, unit-1 reading 16.1 mV at
+least, doc/records). The datasheet's section "Self-test on silicon" gives the
+figures.
 
 The model (`model/oshbeam.va`, OpenVAF) takes its parameters from block
 simulations at each corner and is compared with the transistor chain at every
