@@ -63,7 +63,9 @@ analysis times of 17.0 (typical) to 28.1 minutes (fast_cold), eight runs
 side by side. The bench runs ngspice at a truncation-error tolerance of 2
 (option xtrtol), which about halves its time against the tolerance of 1 that
 ngspice takes by default beside the logic's XSPICE bridges (see the design
-notes). At the fast corners VDD_LV is 1.32 V, the thin-oxide limit itself, and
+notes). `.ci/run` passed in 52.9 minutes on that clean clone, over the 45
+minutes aimed at, and its time is listed in `signoff/pending`. At the fast
+corners VDD_LV is 1.32 V, the thin-oxide limit itself, and
 a kit cell switching on that rail overshoots it on every edge, so that row is
 unmet and recorded as out of reach with the records of three attempts
 (doc/records/thin_oxide); it stays in `signoff/pending` with its best figure
