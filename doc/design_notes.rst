@@ -779,3 +779,40 @@ CI longer than its aim after the self-test was halved
    the row's 5 mV. Both are listed in ``signoff/pending``: the model's block
    fits still run at a 1 ps step, and a row on the tone's amplitude at the
    first stage would judge that fault in seconds and with margin.
+
+The small tone capacitor caught late and thinly
+   The planted fault that draws C_t at 1.2u x 1.2u was judged by the fitted
+   model's unit-1 reading, so sign-off refitted the model at five corners to
+   catch it (about 15 minutes of the faults check), and it was caught at
+   slow_hot only, 4.86 mV against 5 mV. The architecture sets C_t by the tone
+   level: the unit-1 reading at least 10 mV at every corner. A bench of its own
+   (tone) now reads the unit-1 amplitude on T3's secondary with the 0 dBm tone
+   in one small-signal point, 5 to 8 s a corner, and the row tone_level asks
+   for 2.5 mV a side. That limit comes from the fitted detector law of each
+   corner in the CI run of 6594fd1, which reads 10 mV at 2.50 mV a side at
+   slow_hot and 2.60 mV at fast_hot in the model's amplitude; the model's
+   amplitude stands 4 to 6% above this bench's. With the schematic front end
+   and the extracted array the bench reads 3.98 mV at slow_hot and up to
+   19.6 mV at fast_cold (``signoff sim`` at every corner); with the planted
+   capacitor 1.41 mV at slow_hot, and below the limit at slow_cold too. The
+   faults check now judges that fault in 24 s. The schematic array gives
+   2.88 mV at slow_hot, 28% below the extracted one, which is why the
+   detector bench's drive (from the schematic records) is lower than the
+   chain's.
+
+The steps bench's operating points
+   Every code of the steps bench has an operating point of its own, and on
+   the whole chip the direct Newton step never converged: each of the 24
+   points fell through to dynamic gmin stepping. ``.option noopiter`` starts
+   there: 49 s against 59 s at typical, 185 s at slow_hot, with steps.txt
+   unchanged to the last digit at both corners. A gmin factor of 100 (85 s)
+   and four fixed gmin steps (over 100 s) were slower; 1000 direct iterations
+   still fell through at 14 of 24 points.
+
+Model fits at a 2 ps step, tried and not kept
+   The model bench's detector and front-end compression fits run at a 1 ps
+   step. At 2 ps they took 34 and 40 s against 61 and 87 s at typical, but the
+   fitted detector law moved: its slope rose 46% at typical and 15% at
+   fast_cold, the model's unit-1 reading moved by -4.5% (slow_hot) to +6.3%
+   (typical) and its null ratio doubled at typical (0.012 to 0.025). The fits
+   stay at 1 ps.
