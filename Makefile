@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= typical
-BENCHES = sparam noise steps receive power compression droop offset detector detector_reading core_mismatch model rtlcheck logic reset flow selftest
+BENCHES = sparam noise steps receive tone_switching power compression droop offset detector detector_reading core_mismatch model rtlcheck logic reset flow selftest
 CELLS = $(wildcard circuits/*.sp)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -59,13 +59,16 @@ flow:
 # their extracted names.
 PROBE_CELLS = $(filter-out circuits/vga_array.sp,$(CELLS)) build/extracted/vga_array.spice
 
-probes: build/probes/receive.sp build/probes/selftest.sp
+probes: build/probes/receive.sp build/probes/selftest.sp build/probes/tone_switching.sp
 
 build/probes/receive.sp: benches/receive.sp $(PROBE_CELLS) measure/probes.py
 	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --output $@
 
 build/probes/selftest.sp: benches/selftest.sp $(PROBE_CELLS) measure/probes.py
 	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --thin-oxide --output $@ --save build/probes/selftest_save.sp
+
+build/probes/tone_switching.sp: benches/tone_switching.sp $(PROBE_CELLS) measure/probes.py
+	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --output $@ --save build/probes/tone_switching_save.sp
 
 build/extracted/vga_array.spice: build/gds/vga_array.gds circuits/vga_array.sp signoff/vga_array.toml
 	$(SIGNOFF) extract signoff/vga_array.toml vga_array
