@@ -68,7 +68,7 @@ build/probes/selftest.sp: benches/selftest.sp $(PROBE_CELLS) measure/probes.py
 	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --thin-oxide --output $@ --save build/probes/selftest_save.sp
 
 build/probes/tone_switching.sp: benches/tone_switching.sp $(PROBE_CELLS) measure/probes.py
-	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --output $@ --save build/probes/tone_switching_save.sp
+	$(PYTHON) -m measure.probes $< $(PROBE_CELLS) --thin-oxide --output $@ --save build/probes/tone_switching_save.sp
 
 build/extracted/vga_array.spice: build/gds/vga_array.gds circuits/vga_array.sp signoff/vga_array.toml
 	$(SIGNOFF) extract signoff/vga_array.toml vga_array

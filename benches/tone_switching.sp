@@ -25,7 +25,8 @@ rlatch low latch 200
 
 * TONE_ON from a kit buffer on VDD_LV, its input switched with 100 ps edges
 * High from 1 ns to 16 ns, which starts and ends the detector's preamplifier as
-* the self-test does, then 20 ns for the turn-off to settle.
+* the self-test does. The run goes on 44 ns past the fall, through the feeds' closing
+* and the steepest part of the taps' discharge at every corner.
 vtone_on_drive tone_on_in 0 pwl(0 0 1n 0 1.1n {vdd_lv} 16n {vdd_lv} 16.1n 0)
 xtone_on_cell tone_on tone_on_in vdd_lv 0 sg13g2_buf_2
 ctone_on_route tone_on 0 20f
@@ -38,30 +39,32 @@ rloadn outn 0 50
 
 * The tone is silent, so no 35 GHz step is needed. Gear integration holds the
 * switching edges without ringing, and a 20 ps largest step resolves the
-* preamplifier's turn-on and turn-off over nanoseconds.
+* preamplifier's turn-on and turn-off over nanoseconds. That step cannot show an
+* oscillation near 35 GHz, which the self-test bench's 2 ps step does.
 .option method=gear warn=1
-.save v(tone_on) v(xdut.xdetector.xamp.emit1) v(xdut.xdetector.xamp.emit2)
-.tran 20p 36n 0 20p
+.save v(tone_on) v(xdut.xdetector.xamp.feed1) v(xdut.xdetector.xamp.tap1)
+.tran 20p 60n 0 20p
 
 .control
 run
 
 * Check that the preamplifier switched on and off
-* The first stage's tail voltage crosses half its settled level within the run,
-* or the measures fail and void it.
-meas tran tail_on find v(xdut.xdetector.xamp.emit1) at=15.9n
-let tail_half = tail_on / 2
-meas tran on_time when v(xdut.xdetector.xamp.emit1)=$&tail_half rise=1
-meas tran off_time when v(xdut.xdetector.xamp.emit1)=$&tail_half fall=1
-meas tran tail_end find v(xdut.xdetector.xamp.emit1) at=36n
+* The first stage's current drops across its feed resistor. The drop must cross half
+* its settled level on both edges within the run, or the measures fail and void it.
+let feed_drop = v(xdut.xdetector.xamp.feed1) - v(xdut.xdetector.xamp.tap1)
+meas tran drop_on find feed_drop at=15.9n
+let drop_half = drop_on / 2
+meas tran on_time when feed_drop=$&drop_half rise=1
+meas tran off_time when feed_drop=$&drop_half fall=1
+meas tran drop_end find feed_drop at=60n
 let turn_on_ns = (on_time - 1e-9) * 1e9
 let turn_off_ns = (off_time - 16e-9) * 1e9
-let tail_on_mv = tail_on * 1000
-let tail_end_mv = tail_end * 1000
+let feed_drop_mv = drop_on * 1000
+let feed_drop_end_mv = drop_end * 1000
 echo "turn_on_ns = $&turn_on_ns"
 echo "turn_off_ns = $&turn_off_ns"
-echo "tail_on_mv = $&tail_on_mv"
-echo "tail_end_mv = $&tail_end_mv"
+echo "feed_drop_mv = $&feed_drop_mv"
+echo "feed_drop_end_mv = $&feed_drop_end_mv"
 
 * Find the largest device voltages over the whole run
 .include $ROOT/build/probes/tone_switching.sp

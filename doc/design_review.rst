@@ -244,6 +244,14 @@ and worked the cases by hand. The noise of case 17 was then measured with
      - ``noise`` at slow_hot on the parallel-instance schematic, then with
        both front-end blocks extracted. Not built yet, listed in
        ``signoff/pending``.
+   * - 22
+     - TONE_ON falling collapses the preamplifier's tails before its feeds
+       close, so both pairs reach 1.84 V.
+     - high
+     - Tail switches driven from the 1.2 V side, emitter capacitors and a
+       slow tap discharge.
+     - ``tone_switching`` (rows tone_switching_headroom and
+       tone_switching_mismatch).
 
 The third review also checked and found sound: the code table and the
 expected decisions bit by bit, the order of the zero sample, autozero, unit-1
