@@ -201,7 +201,7 @@ Performance
 -----------
 
 The table gives the figures at maximum magnitude (w = +12 and -12) from the
-``signoff run`` in ``.ci/run`` on a clean clone of commit 6594fd1. The chain is
+``signoff run`` in ``.ci/run`` on a clean clone of commit a43b6c0. The chain is
 simulated with the extracted VGA array, and the hold droop on the sampler's
 schematic alone.
 
@@ -404,7 +404,7 @@ edges.
 Self-test results
 -----------------
 
-From the same CI run, whole circuit on transistors with the logic
+From the CI run of a43b6c0, whole circuit on transistors with the logic
 co-simulated at 400 MHz, the tone at 0 dBm, RFIN and the outputs open, and the
 array extracted. The readings are the detector's zero-code output less its
 output.
@@ -428,25 +428,32 @@ output.
      - 1
    * - unit-1 reading (mV)
      - at least 5
-     - 268.1
-     - 164.6
-     - 23.5
-     - 347.1
-     - 179.2
+     - 268.5
+     - 165.0
+     - 23.2
+     - 347.6
+     - 178.7
    * - largest null over unit-1 reading
      - at most 0.25
      - 0.004
-     - 0.005
-     - 0.054
+     - 0.006
+     - 0.056
      - 0.031
      - 0.010
    * - largest npn13G2 Vce (V)
      - at most 1.6
-     - 1.447
-     - 1.411
+     - 1.448
+     - 1.408
      - 1.226
      - 1.593
      - 1.416
+   * - largest npn13G2 Vce while TONE_ON rises and falls (V)
+     - at most 1.6
+     - 1.386
+     - 1.367
+     - 1.195
+     - 1.560
+     - 1.407
    * - largest sg13_lv terminal voltage (V)
      - at most 1.32
      - 1.274
@@ -463,14 +470,21 @@ output.
      - 93.82
    * - analysis time of the run (minutes)
      - 
-     - 17.0
-     - 22.3
-     - 19.0
-     - 28.1
-     - 19.6
+     - 7.8
+     - 10.4
+     - 8.9
+     - 13.7
+     - 8.1
 
 The self-test passes at every corner, VDD_LV 1.08 V at the slow
-corners included. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
+corners included. The self-test bench holds TEST high from its start to its
+end, so the Vce while TONE_ON rises and falls comes from its own bench
+(``tone_switching``). That bench drives TONE_ON through a kit buffer with
+100 ps input edges, high from 1 to 16 ns and low to 60 ns, with the whole
+circuit on transistors, mission weight w = +12, the tone silent and every
+pin terminated. Its largest Vce at fast_cold is the detector's rectifier
+pair at its own level, 1.555 V before TONE_ON first rises, and the
+preamplifier's pairs reach at most 1.406 V. At the fast corners VDD_LV is 1.32 V, which is the thin-oxide limit
 itself. A kit cell switching on that rail overshoots it on every edge, by
 0.6 mV even with a 4 ns input edge in the kit inverter bench, so the largest
 sg13_lv terminal voltage is over its limit there. Three attempts to meet it
@@ -499,7 +513,10 @@ the rms noise at that decision at every corner. A tuned 35 GHz preamplifier
 (``detector_amp``, two neutralised npn13G2 pairs on centre-tapped 250 pH loads,
 on only while TONE_ON is high) lifts the unit-1 amplitude at the rectifier
 about tenfold, because the rectifier's signal grows with the square of that
-amplitude and its noise does not. The rectifier has no gain after it. Its
+amplitude and its noise does not. Its tails are opened by switches on the
+1.2 V side within a nanosecond of TONE_ON falling, so the pairs' emitters
+float near the base level while the taps rise and then discharge over about
+100 ns. The rectifier has no gain after it. Its
 offset is stored on the gate of a thick-oxide follower, which DETECTOR_ZERO
 resets before the zero sample.
 
@@ -509,7 +526,7 @@ T3's secondary at each corner, loaded by the sampler and comparator. The noise
 comes from .noise of the detector at its quiescent point with the tone off,
 integrated from 0.1 MHz to 30 GHz, and is scaled by 1.27 for the two held
 samples in the threshold. ngspice has no periodic noise analysis, so this is an
-estimate. Figures from the CI run of 6594fd1, schematic:
+estimate. Figures from the CI run of a43b6c0, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -521,11 +538,11 @@ estimate. Figures from the CI run of 6594fd1, schematic:
      - fast_cold
      - fast_hot
    * - Unit-1 reading (mV)
-     - 255.1
-     - 126.2
-     - 19.3
-     - 328.5
-     - 165.5
+     - 255.5
+     - 126.5
+     - 19.0
+     - 328.8
+     - 164.9
    * - Zero-code output (V)
      - 0.625
      - 0.552
@@ -545,17 +562,17 @@ estimate. Figures from the CI run of 6594fd1, schematic:
      - 0.307
      - 0.327
    * - Margin over the noise
-     - 189.1
-     - 95.8
-     - 12.0
-     - 267.8
-     - 125.9
+     - 189.4
+     - 96.1
+     - 11.8
+     - 268.0
+     - 125.5
    * - Release step (mV)
      - 18.2
      - 14.2
-     - 14.8
+     - 14.7
      - 17.7
-     - 22.5
+     - 22.4
 
 Over 20 fixed-seed mismatch samples the detector keeps its reading and its
 zero-code output (same run, schematic). The samples run ``detector_reading``,
@@ -573,19 +590,19 @@ corner's noise and largest null: (reading/4 - null)/noise.
      - Margin over the noise (estimate)
    * - slow_hot
      - 20
-     - 14.2 to 19.6
-     - 0.583 to 0.612
-     - 8.2 to 12.2
+     - 15.4 to 20.7
+     - 0.581 to 0.617
+     - 9.1 to 13.0
    * - typical
      - 20
-     - 227.8 to 275.4
-     - 0.581 to 0.662
-     - 169 to 204
+     - 221.5 to 278.4
+     - 0.577 to 0.665
+     - 164 to 206
    * - fast_cold
      - 20
-     - 307.3 to 348.1
-     - 0.486 to 0.604
-     - 250 to 284
+     - 292.1 to 351.8
+     - 0.482 to 0.595
+     - 238 to 287
 
 
 The core bench (``core_mismatch``) runs the sampler, comparator and logic at
@@ -873,7 +890,8 @@ The plot is made by ``layout/plot_layout.py`` from the same layout.
 The array alone, extracted, driven from T2's secondary and loaded as in the
 chain, keeps its gain steps within the specification's 1 dB at 35 GHz for
 w = 2 to 12 and both signs (``array_steps`` in ``signoff run
-signoff/vga_array.toml``, which also passes DRC, LVS and extraction):
+signoff/vga_array.toml`` in the CI run of a43b6c0, which also passes DRC, LVS
+and extraction):
 
 .. list-table::
    :header-rows: 1
@@ -887,17 +905,17 @@ signoff/vga_array.toml``, which also passes DRC, LVS and extraction):
      - fast_hot
    * - Gain step error of the array (dB)
      - at most 1
-     - 0.345
-     - 0.405
-     - 0.617
-     - 0.187
-     - 0.295
+     - 0.342
+     - 0.399
+     - 0.610
+     - 0.186
+     - 0.293
 
 Verification run times
 ----------------------
 
 The self-test bench sets the length of CI. The table gives ngspice's analysis
-time of that bench at each corner in the CI run of 6594fd1. ngspice counts the
+time of that bench at each corner in the CI run of a43b6c0. ngspice counts the
 time by the clock, and sign-off gives each bench one core; up to eight runs
 shared the machine.
 
@@ -908,20 +926,20 @@ shared the machine.
      - Analysis time (minutes)
      - Seconds per simulated ns
    * - typical
-     - 17.0
-     - 10.8
+     - 7.8
+     - 5.0
    * - slow_cold
-     - 22.3
-     - 14.2
+     - 10.4
+     - 6.6
    * - slow_hot
-     - 19.0
-     - 12.1
+     - 8.9
+     - 5.6
    * - fast_cold
-     - 28.1
-     - 17.8
+     - 13.7
+     - 8.7
    * - fast_hot
-     - 19.6
-     - 12.4
+     - 8.1
+     - 5.2
 
 
 The bench simulates 94.5 ns and allows itself 40 minutes a corner. Every time
@@ -929,9 +947,9 @@ step evaluates 146 npn13G2, about 300 PSP devices, the kit's resistor models
 and the extracted array's wiring at a step of 2 ps or less. With the logic's
 XSPICE bridges in the deck, ngspice lowers its truncation-error tolerance to
 1, which held the step to 1.6 ps on average with a quarter of the timepoints
-rejected; the bench sets that tolerance to 2 (option xtrtol), which took
-these times down from 26.5 to 31.2 minutes, and more than 40 at fast_cold, in
-the CI run of c9132a7.
+rejected; the bench sets that tolerance to 2 (option xtrtol), which about
+halves the analysis time (26.5 to 31.2 minutes, and more than 40 at
+fast_cold, in the CI run of c9132a7 at a tolerance of 1).
 
 The other benches took the wall times below in the same run, each on a
 shared machine (from the times of its run folder).
@@ -942,31 +960,33 @@ shared machine (from the times of its run folder).
    * - Bench
      - Wall time a run
    * - sparam
-     - 11 to 32 s
+     - 5 to 14 s
    * - noise
-     - 22 to 33 s
+     - 3 to 7 s
    * - steps
-     - 74 to 257 s
+     - 26 to 70 s
    * - receive
-     - 212 to 282 s
+     - 90 to 109 s
+   * - tone_switching (a run, samples)
+     - 26 to 48 s
    * - compression (typical)
-     - 310 s
+     - 177 s
    * - model
-     - 284 to 448 s
+     - 124 to 183 s
    * - logic (typical)
-     - 305 s
+     - 217 s
    * - flow
-     - 480 s
+     - 269 s
    * - detector (nominal)
-     - 57 to 74 s
+     - 26 to 47 s
    * - detector_reading (a run, samples)
-     - 30 to 50 s
+     - 13 to 27 s
    * - core_mismatch (a run, samples)
-     - 30 to 42 s
+     - 16 to 22 s
    * - offset (a run, samples)
-     - 29 to 39 s
+     - 17 to 22 s
    * - droop
-     - 2 s
+     - 1 s
    * - reset, rtlcheck
      - 1 s or less
 

@@ -667,15 +667,15 @@ Supply current over the corners
    cost of gain margin at slow_hot, and has not been tried.
 
 Preamplifier past 1.6 V as TONE_ON fell
-   No bench switched the detector's preamplifier off. The self-test holds
-   TEST high to its end, the receive bench holds TONE_ON low and the detector
+   No bench switched the detector's preamplifier off. The self-test holds TEST
+   high to its end, the receive bench holds TONE_ON low and the detector
    benches hold it high. The tone_switching bench now drives TONE_ON on and
    off through a kit buffer with the whole chip on transistors. On the
    preamplifier of commit ab0695e both pairs reached 1.67 V at the slow
    corners, 1.75 V at typical and 1.83 to 1.84 V at the fast corners for
-   several nanoseconds after TONE_ON fell (``signoff sim`` of tone_switching at
-   every corner). The shifter's weak pull-up raised enable_b over about 5 ns,
-   the bias replica was grounded as soon as enable_b passed its threshold,
+   several nanoseconds after TONE_ON fell (``signoff sim`` of tone_switching
+   at every corner). The shifter's weak pull-up raised enable_b over about 5
+   ns, the bias replica was grounded as soon as enable_b passed its threshold,
    and the feeds closed only after the inverter behind enable_b flipped near
    mid-rail and a 2 um pull-up had lifted their gates. The taps rose towards
    VCC while the emitters fell to ground.
@@ -683,50 +683,52 @@ Preamplifier past 1.6 V as TONE_ON fell
    Two fixes at the feeds were tried and not kept. A 20 um pmos that closes
    the feeds at once from the shifter's fast falling output kept the pairs
    below 1.5 V, but the tails still ran, so the taps fell by 0.5 to 0.7 V
-   within a nanosecond. The rectifier's bases follow the second stage's common mode
-   through their coupling capacitors, VBREF dipped by 8 mV, and the rectifier
-   pair reached 1.603 V at fast_cold. Grounding vb at once as well opened the
-   tails before the feeds had closed, and the first pair reached 1.86 V at
-   fast_cold. No order of the feeds against the tails suits both the pairs
-   and the rectifier.
+   within a nanosecond. The rectifier's bases follow the second stage's common
+   mode through their coupling capacitors, VBREF dipped by 8 mV, and the
+   rectifier pair reached 1.603 V at fast_cold. Grounding vb at once as well
+   opened the tails before the feeds had closed, and the first pair reached
+   1.86 V at fast_cold. No order of the feeds against the tails suits both the
+   pairs and the rectifier.
 
    Each tail now ends in a 60 um sg13_lv switch driven from the 1.2 V side,
    which opens within a nanosecond of TONE_ON falling, and the switch's drain
-   carries 0.3 pF. The emitters float at 0.4 to 0.9 V, held by that
-   capacitor through the tail resistor, while the taps rise to VCC and the
-   bases fall. Without the capacitor the bases pulled the second pair's
-   emitters down to 0.24 V through their junction capacitance, and that pair
-   reached 1.601 V at fast_cold. The capacitor first sat on the emitters
-   themselves. The switching bench passed, but the whole-chip self-test at
-   fast_cold read a unit-1 reading of 3.9 mV and a largest Vce of 1.699 V,
-   because the pairs oscillated in common mode near 39 GHz. A capacitor at
-   the emitter with an inductive drive at the base gives the base a negative
-   resistance, and the tail resistor no longer damped it. The switching
-   bench's 20 ps step cannot resolve that oscillation, while a 2 ps step on
-   the same deck showed it (0.58 V peak to peak on the second stage's common
-   mode with TONE_ON high). Behind the tail resistor the capacitor is shorted
-   by the closed switch, and the common mode settles as it did before the
-   change (0.3 mV peak to peak 14 ns after TONE_ON rises at fast_cold,
-   against 0.2 mV before, and 1 to 8 mV at the other corners, 2 ps step). The tail resistors were
-   shortened from 3.8 to 3.6 um for the switch's resistance, which holds the
-   feed drop, and so the stage current, within 1% of its earlier value at
-   every corner. The taps' grounding switches went from 1/0.45 um to
-   0.5/2 um, because a tap falling at 0.2 V/ns lifted the rectifier pair by
-   30 mV at fast_cold. The taps now take about 100 ns to discharge. The
-   bench's turn-on time (half the stage current) is 1.5 to 4.0 ns, against
-   1.5 to 3.9 ns before.
+   carries 0.3 pF. The emitters float at 0.4 to 0.9 V, held by that capacitor
+   through the tail resistor, while the taps rise to VCC and the bases fall.
+   Without the capacitor the bases pulled the second pair's emitters down to
+   0.24 V through their junction capacitance, and that pair reached 1.601 V at
+   fast_cold. The capacitor first sat on the emitters themselves. The
+   switching bench passed, but the whole-chip self-test at fast_cold read a
+   unit-1 reading of 3.9 mV and a largest Vce of 1.699 V, because the pairs
+   oscillated in common mode near 39 GHz. A capacitor at the emitter with an
+   inductive drive at the base gives the base a negative resistance, and the
+   tail resistor no longer damped it. The switching bench's 20 ps step cannot
+   resolve that oscillation, while a 2 ps step on the same deck showed it
+   (0.58 V peak to peak on the second stage's common mode with TONE_ON high).
+   Behind the tail resistor the capacitor is shorted by the closed switch, and
+   the common mode settles as it did before the change (0.3 mV peak to peak 14
+   ns after TONE_ON rises at fast_cold, against 0.2 mV before, and 1 to 8 mV
+   at the other corners, 2 ps step). The tail resistors were shortened from
+   3.8 to 3.6 um for the switch's resistance, which holds the feed drop, and
+   so the stage current, within 1% of its earlier value at every corner. The
+   taps' grounding switches went from 1/0.45 um to 0.5/2 um, because a tap
+   falling at 0.2 V/ns lifted the rectifier pair by 30 mV at fast_cold. The
+   taps now take about 100 ns to discharge. The bench's turn-on time (half the
+   stage current) is 1.5 to 4.0 ns in the CI run of a43b6c0, against 1.5 to
+   3.9 ns before, and its turn-off time 0.7 to 1.4 ns.
 
-   The row tone_switching_headroom now reads 1.560 V at fast_cold, the
-   rectifier pair's own level (1.555 V before TONE_ON first rises), and 1.19
-   to 1.41 V at the other corners. The preamplifier's pairs reach at most
-   1.397 V (``signoff sim`` of tone_switching at every corner). The same
-   bench with the 0 dBm tone at 35 GHz, a 2 ps step and trapezoidal
-   integration, run once at fast_cold and fast_hot and not kept as a bench,
-   gave 1.558 and 1.406 V. Over 20 fixed-seed mismatch samples at fast_cold
-   the pairs stay at or below 1.451 V, but the rectifier pair is over 1.6 V
-   on one sample (1.606 V) because it already sits at 1.602 V there before
-   the switching starts. That is the rectifier's own headroom over mismatch,
-   which holds in mission mode too, and it is listed in ``signoff/pending``.
+   In the CI run of a43b6c0 the row tone_switching_headroom reads 1.560 V at
+   fast_cold, the rectifier pair's own level (1.555 V before TONE_ON first
+   rises), and 1.19 to 1.41 V at the other corners. The preamplifier's pairs
+   reach at most 1.406 V (fast_cold, from each device's Vce in that run's
+   decks). The same bench with the 0 dBm tone at 35 GHz, a 2 ps step and
+   trapezoidal integration, run once at fast_cold and fast_hot and not kept as
+   a bench, gave 1.558 and 1.406 V on the rectifier pair, and 1.508 V on the
+   preamplifier's first pair at fast_cold, which the tone swings at w = +12.
+   Over the 20 fixed-seed mismatch samples of that CI run at fast_cold the
+   pairs stay at or below 1.459 V, but the rectifier pair is over 1.6 V on one
+   sample (1.606 V) because it already sits at 1.602 V there before the
+   switching starts. That is the rectifier's own headroom over mismatch, which
+   holds in mission mode too, and it is listed in ``signoff/pending``.
 
 Drawn array
 -----------
@@ -840,7 +842,11 @@ CI longer than its aim after the self-test was halved
    minutes each. That fault was caught at slow_hot only, with 4.86 mV against
    the row's 5 mV. Both are listed in ``signoff/pending``: the model's block
    fits still run at a 1 ps step, and a row on the tone's amplitude at the
-   first stage would judge that fault in seconds and with margin.
+   first stage would judge that fault in seconds and with margin. The tone
+   level row now judges that fault. ``.ci/run`` on a clean clone of a43b6c0
+   passed in 1283 s (21.4 minutes) with no other work on the machine: the
+   spec check took 18.8 minutes, the self-test 7.8 to 13.7 minutes a corner,
+   and the faults check 116 s. The CI time is no longer listed as open.
 
 The small tone capacitor caught late and thinly
    The planted fault that draws C_t at 1.2u x 1.2u was judged by the fitted

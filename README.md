@@ -25,8 +25,9 @@ RFIN pad -> Cb, Lb -> lna_input (Q1, Le) -> T1 -> lna_cascode -> T2 -> vga_array
 ## Results
 
 The figures below come from the `signoff run` in `.ci/run` on a clean clone of
-commit 6594fd1, at maximum magnitude. Every bench of the whole chain
-(S-parameters, noise, steps, receive, power and the self-test) simulates the
+commit a43b6c0, at maximum magnitude. Every bench of the whole chain
+(S-parameters, noise, steps, receive, TONE_ON switching, power and the
+self-test) simulates the
 VGA unit array from its extracted layout and the other blocks as schematics
 with estimated wire loads. The hold droop and the comparator's offset are
 simulated on the schematics of the sampler and the comparator alone, the
@@ -43,28 +44,28 @@ The datasheet (doc/datasheet.rst) gives more figures and the curves.
 | Stability factor mu, 1 to 100 GHz | at least 1 | 1.087 | 1.116 | 1.130 | 1.056 | 1.066 |
 | Gain step error, w = 2 to 12 (dB) | at most 1 | 0.34 | 0.38 | 0.56 | 0.19 | 0.29 |
 | Gain step error, w = 1 (dB) | at most 2 | 0.37 | 0.42 | 0.61 | 0.21 | 0.32 |
-| Gain step error of the array alone, w = 2 to 12 (dB) | at most 1 | 0.35 | 0.40 | 0.62 | 0.19 | 0.30 |
+| Gain step error of the array alone, w = 2 to 12 (dB) | at most 1 | 0.34 | 0.40 | 0.61 | 0.19 | 0.29 |
 | Transient gain at 35 GHz, both signs (dB) | at least 10 | 22.34 | 19.13 | 16.96 | 25.85 | 24.94 |
 | Largest npn13G2 Vce, receive (V) | at most 1.6 | 1.384 | 1.374 | 1.206 | 1.555 | 1.405 |
 | Self-test passes (1 = pass) | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| Largest null over unit-1 reading | at most 0.25 | 0.004 | 0.005 | 0.054 | 0.031 | 0.010 |
-| Unit-1 detector reading (mV) | at least 5 | 268.1 | 164.6 | 23.5 | 347.1 | 179.2 |
-| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.447 | 1.411 | 1.226 | 1.593 | 1.416 |
+| Largest null over unit-1 reading | at most 0.25 | 0.004 | 0.006 | 0.056 | 0.031 | 0.010 |
+| Unit-1 detector reading (mV) | at least 5 | 268.5 | 165.0 | 23.2 | 347.6 | 178.7 |
+| Largest npn13G2 Vce, self-test (V) | at most 1.6 | 1.448 | 1.408 | 1.226 | 1.593 | 1.416 |
+| Largest npn13G2 Vce, TONE_ON on and off (V) | at most 1.6 | 1.386 | 1.367 | 1.195 | 1.560 | 1.407 |
 | Largest sg13_lv terminal voltage, self-test (V) | at most 1.32 | 1.274 | 1.184 | 1.156 | 1.395 | 1.377 |
-| Detector margin over its noise at the decision | at least 6 | 189.1 | 95.8 | 12.0 | 267.8 | 125.9 |
+| Detector margin over its noise at the decision | at least 6 | 189.4 | 96.1 | 11.8 | 268.0 | 125.5 |
 | Hold droop over 4 us at 10 MHz (mV) | at most 0.25 | 0.030 | 0.029 | 0.031 | 0.015 | 0.016 |
 | Model gain against transistors, 35 GHz, 24 weights, largest gap (dB) | at most 0.5 | 0.019 | 0.020 | 0.052 | 0.009 | 0.021 |
-| Unit-1 reading of the fitted model (mV) | at least 5 | 292.5 | 183.1 | 27.5 | 369.4 | 199.8 |
-| Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0123 | 0.0345 | 0.0118 | 0.0232 | 0.0003 |
+| Unit-1 reading of the fitted model (mV) | at least 5 | 293.3 | 183.2 | 27.2 | 370.0 | 198.9 |
+| Largest null over unit-1 reading, fitted model | at most 0.25 | 0.0125 | 0.0346 | 0.0118 | 0.0242 | 0.0003 |
 
 The self-test runs the whole circuit with the logic co-simulated at 400 MHz,
 and DONE rises at 93.8 ns. In that CI run it passed at every corner, with
-analysis times of 17.0 (typical) to 28.1 minutes (fast_cold), eight runs
+analysis times of 7.8 (typical) to 13.7 minutes (fast_cold), eight runs
 side by side. The bench runs ngspice at a truncation-error tolerance of 2
 (option xtrtol), which about halves its time against the tolerance of 1 that
 ngspice takes by default beside the logic's XSPICE bridges (see the design
-notes). `.ci/run` passed in 52.9 minutes on that clean clone, over the 45
-minutes aimed at, and its time is listed in `signoff/pending`. At the fast
+notes). `.ci/run` passed in 21.4 minutes on that clean clone. At the fast
 corners VDD_LV is 1.32 V, the thin-oxide limit itself, and
 a kit cell switching on that rail overshoots it on every edge, so that row is
 unmet and recorded as out of reach with the records of three attempts
@@ -76,14 +77,22 @@ detector starts with a tuned 35 GHz preamplifier that is on only during the
 self-test, stores its rectifier's offset on a thick-oxide follower's gate
 before the zero sample, and keeps every decision's margin at least six times
 the rms noise at the decision (.noise estimate, detector bench, least
-12.0 at slow_hot). Its unit-1 reading holds over 20 fixed-seed mismatch
-samples at slow_hot, typical and fast_cold (14.2 mV at least), and the
+11.8 at slow_hot). Its unit-1 reading holds over 20 fixed-seed mismatch
+samples at slow_hot, typical and fast_cold (15.4 mV at least), and the
 sampler, comparator and logic decide every code right on 20 samples at
 slow_hot and at fast_hot with the detector's noise added (core_mismatch). The
-whole-chip self-test passes on all 8 fixed-seed mismatch samples at slow_hot
-and all 8 at typical (`make selftest-mismatch`, unit-1 reading 16.1 mV at
-least, doc/records). The datasheet's section "Self-test on silicon" gives the
-figures.
+whole-chip self-test passed on all 8 fixed-seed mismatch samples at slow_hot
+and all 8 at typical (`make selftest-mismatch` on commit 3d20b24, before the
+preamplifier's tail switches, unit-1 reading 16.1 mV at least, doc/records).
+The datasheet's section "Self-test on silicon" gives the figures.
+
+The preamplifier's tails are switched from the 1.2 V side, so no npn13G2
+passes 1.6 V while TONE_ON rises or falls. The `tone_switching` bench drives
+TONE_ON on and off through a kit buffer with the whole chip on transistors,
+and its largest Vce at fast_cold (1.560 V) is the rectifier pair's own level.
+Over 20 fixed-seed mismatch samples at fast_cold the preamplifier stays below
+1.46 V, but the rectifier pair is at 1.602 V on one sample before TONE_ON
+first rises, so that row is unmet and listed in `signoff/pending`.
 
 The model (`model/oshbeam.va`, OpenVAF) takes its parameters from block
 simulations at each corner and is compared with the transistor chain at every
